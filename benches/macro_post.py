@@ -1,0 +1,148 @@
+#!/usr/bin/env python3
+"""Post script of the macro bench: reads macro_wave.txt that benches/macro.sp wrote in
+$SIGNOFF_DIR and prints its figures.
+
+  bit_errors     DOUT9 bits, sampled 0.8 period after each of the 320 checked edges, that differ
+                 from bit 9 of the pixel of one line earlier (tests/cases/macro_pattern.txt)
+  bits_checked   how many were compared (320: every pixel of lines 1 and 2)
+  vref_err_mv    largest |VREF - its value before the first sense| at any SAE rise, both halves
+  latch_write_ns longest WD9-to-WBL time (50 % to 50 %) of the critical columns' data latches
+                 over every write that changed the latch (budget 1.2 ns)
+  latch_slack_ns shortest time from WBL reaching 90 % of its new level to WCS falling
+  latch_errors   WCS pulses after which WBL holds other than WD9's level at WCS's fall
+  rd_setup_ns    shortest time from RD9's last 50 % crossing to the DOUT flop's rising edge
+                 (budget 1 ns)
+Every figure comes from the waveform; a missing file, a short run or a missing edge exits 1.
+"""
+import os
+import sys
+
+import numpy as np
+
+NAMES = ["clk", "dout9", "din9", "rd9", "wd9", "wcs3_e", "wbl3_e", "wcs3_o", "wbl3_o",
+         "vref_e", "vref_o", "sae_e", "sae_o", "rbl3_e", "rbl3_o", "q3_e"]
+N = 160
+
+
+def fail(msg):
+    print("macro_post: " + msg)
+    sys.exit(1)
+
+
+def crossings(t, v, level, rising=None):
+    s = v > level
+    idx = np.where(s[1:] != s[:-1])[0]
+    out = []
+    for i in idx:
+        up = bool(s[i + 1])
+        if rising is not None and up != rising:
+            continue
+        f = (level - v[i]) / (v[i + 1] - v[i])
+        out.append((t[i] + f * (t[i + 1] - t[i]), up))
+    return out
+
+
+def at(t, v, x):
+    return float(np.interp(x, t, v))
+
+
+def main():
+    run = os.environ.get("SIGNOFF_DIR", ".")
+    path = os.path.join(run, "macro_wave.txt")
+    if not os.path.exists(path):
+        fail("no macro_wave.txt: the transient did not finish")
+    d = np.loadtxt(path)
+    if d.ndim != 2 or d.shape[1] != 2 * len(NAMES):
+        fail("macro_wave.txt has %s columns, not %d" % (d.shape, 2 * len(NAMES)))
+    t = d[:, 0]
+    w = {n: d[:, 2 * i + 1] for i, n in enumerate(NAMES)}
+    vdd = float(np.max(w["clk"]))
+    half = vdd / 2
+    edges = [x for x, _ in crossings(t, w["clk"], half, rising=True)]
+    if len(edges) < 2 * N + 6:
+        fail("only %d rising clock edges; the run stopped early" % len(edges))
+    tp = float(np.median(np.diff(edges)))
+
+    root = os.environ.get("SIGNOFF_ROOT", os.getcwd())
+    pat = os.path.join(root, "tests", "cases", "macro_pattern.txt")
+    lines = [[int(x, 16) for x in ln.split()] for ln in open(pat) if not ln.startswith("#")]
+    if len(lines) != 3 or any(len(ln) != N for ln in lines):
+        fail("tests/cases/macro_pattern.txt is not three lines of 160 pixels")
+
+    errors = checked = 0
+    for k in range(2 * N):
+        want = (lines[k // N][k % N] >> 9) & 1
+        ts = edges[k + 6] + 0.8 * tp
+        if ts > t[-1]:
+            fail("the run ended before pixel %d was read" % k)
+        got = 1 if at(t, w["dout9"], ts) > half else 0
+        checked += 1
+        errors += got != want
+    print("bit_errors = %d" % errors)
+    print("bits_checked = %d" % checked)
+
+    # VREF at each sense against its value before the first sense
+    err = 0.0
+    n_sense = 0
+    for h in "eo":
+        sae = [x for x, _ in crossings(t, w["sae_" + h], half, rising=True)]
+        if not sae:
+            fail("no SAE rise in half %s" % h)
+        q = at(t, w["vref_" + h], sae[0] - 1.5 * tp)
+        for x in sae:
+            err = max(err, abs(at(t, w["vref_" + h], x) - q))
+            n_sense += 1
+    print("vref_err_mv = %.2f" % (err * 1e3))
+    print("senses = %d" % n_sense)
+
+    # data latches of the critical columns (word 3 of each half)
+    worst_write, worst_slack, latch_err, writes = 0.0, 1e9, 0, 0
+    for h in "eo":
+        wcs, wbl, wd = w["wcs3_" + h], w["wbl3_" + h], w["wd9"]
+        cr = crossings(t, wcs, half)
+        pulses = [(cr[i][0], cr[i + 1][0]) for i in range(len(cr) - 1) if cr[i][1] and not cr[i + 1][1]]
+        for r, f in pulses:
+            want = at(t, wd, f) > half
+            after = at(t, wbl, f + 0.25 * tp) > half
+            latch_err += want != after
+            before = at(t, wbl, r - 0.02 * tp) > half
+            if before == want:
+                continue
+            writes += 1
+            sel = (t >= r) & (t <= f + 0.25 * tp)
+            xs = crossings(t[sel], wbl[sel], half)
+            ds = crossings(t[(t >= r - 0.5 * tp) & (t <= f)], wd[(t >= r - 0.5 * tp) & (t <= f)], half)
+            if not xs:
+                worst_write = max(worst_write, f - r + 0.25 * tp)
+                worst_slack = min(worst_slack, -0.25 * tp)
+                continue
+            tw = xs[-1][0]
+            td = ds[-1][0] if ds and ds[-1][0] <= tw else r
+            worst_write = max(worst_write, tw - td)
+            lvl = 0.9 * vdd if want else 0.1 * vdd
+            x9 = crossings(t[sel], wbl[sel], lvl)
+            t9 = x9[-1][0] if x9 else f + 0.25 * tp
+            worst_slack = min(worst_slack, f - t9)
+    if writes == 0:
+        fail("no data-latch write changed a critical column's WBL")
+    print("latch_write_ns = %.3f" % (worst_write * 1e9))
+    print("latch_slack_ns = %.3f" % (worst_slack * 1e9))
+    print("latch_errors = %d" % latch_err)
+    print("latch_writes = %d" % writes)
+
+    # RD9 setup to the DOUT flop's edges that are checked
+    setup = 1e9
+    rd = w["rd9"]
+    for k in range(2 * N):
+        e = edges[k + 6]
+        sel = (t > e - tp) & (t <= e)
+        xs = crossings(t[sel], rd[sel], half)
+        if xs:
+            setup = min(setup, e - xs[-1][0])
+    if setup == 1e9:
+        fail("RD9 never changed")
+    print("rd_setup_ns = %.3f" % (setup * 1e9))
+
+
+if __name__ == "__main__":
+    main()
