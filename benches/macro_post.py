@@ -5,7 +5,8 @@ $SIGNOFF_DIR and prints its figures.
   bit_errors     DOUT9 bits, sampled 0.8 period after each of the 320 checked edges, that differ
                  from bit 9 of the pixel of one line earlier (tests/cases/macro_pattern.txt)
   bits_checked   how many were compared (320: every pixel of lines 1 and 2)
-  vref_err_mv    largest |VREF - its value before the first sense| at any SAE rise, both halves
+  vref_err_mv    largest |VREF - its value before the first sense| at the start (10 %) of any
+                 SAE rise, both halves: what earlier kicks left
   latch_write_ns longest WD9-to-WBL time (50 % to 50 %) of the critical columns' data latches
                  over every write that changed the latch (budget 1.2 ns)
   latch_slack_ns shortest time from WBL reaching 90 % of its new level to WCS falling
@@ -85,7 +86,9 @@ def main():
     err = 0.0
     n_sense = 0
     for h in "eo":
-        sae = [x for x, _ in crossings(t, w["sae_" + h], half, rising=True)]
+        # SAE's 10 % point: the StrongARMs have not yet drawn their own charge, so this is what
+        # the earlier senses of both halves left on VREF (budget: 15 mV, 20 ns after a kick)
+        sae = [x for x, _ in crossings(t, w["sae_" + h], 0.1 * vdd, rising=True)]
         if not sae:
             fail("no SAE rise in half %s" % h)
         q = at(t, w["vref_" + h], sae[0] - 1.5 * tp)

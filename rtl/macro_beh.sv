@@ -38,17 +38,18 @@ module macro_beh (
     return (n == 1) ? idx : -1;
   endfunction
 
-  // sense: the selected row is read when SAE rises with the read wordline and precharge off
+  // sense: the selected row is read when SAE rises with the read wordline on and the
+  // precharge off (PRE_N high); anything else counts as an error
   always @(posedge sae_e) begin
     int i;
     i = onehot_index(rsel_e);
-    if (i < 0 || !ren_e || pre_n_e) errs_onehot++;
+    if (i < 0 || !ren_e || !pre_n_e) errs_onehot++;
     else for (int c = 0; c < 40; c++) q[0][c] = mem[80*i + c];
   end
   always @(posedge sae_o) begin
     int i;
     i = onehot_index(rsel_o);
-    if (i < 0 || !ren_o || pre_n_o) errs_onehot++;
+    if (i < 0 || !ren_o || !pre_n_o) errs_onehot++;
     else for (int c = 0; c < 40; c++) q[1][c] = mem[80*i + 40 + c];
   end
 

@@ -8,7 +8,8 @@
 // edge E0 on which the row's first pixel is sampled:
 //   RCS[w]   high in cycle (w-1) mod 8          (RD carries old word w; DOUT samples it at Ew)
 //   WCS[w] = WSEL[w] & CLK, high phase of cycle w (WSEL from a falling-edge flop)
-//   PRE_N low and REN high in cycles 4..5         (precharge off, read wordline on: E4..E6)
+//   PRE_N high and REN high in cycles 4..5        (precharge off, read wordline on: E4..E6;
+//                                                 PRE_N is low, precharging, at all other times)
 //   SAE      high in cycle 5                      (E5..E6: 5 ns of discharge at 200 MHz)
 //   WEN      high in cycles 4..6                  (write wordline: E4..E7)
 //   row ring one-hot, advanced at E0; write select = the ring (the row just collected),
@@ -60,8 +61,8 @@ module seq (
       live    <= 1'b0;
       col_e   <= 1'b0;
       col_o   <= 1'b0;
-      pre_n_e <= 1'b1; ren_e <= 1'b0; sae_e <= 1'b0; wen_e <= 1'b0; rcs_e <= 4'b0;
-      pre_n_o <= 1'b1; ren_o <= 1'b0; sae_o <= 1'b0; wen_o <= 1'b0; rcs_o <= 4'b0;
+      pre_n_e <= 1'b0; ren_e <= 1'b0; sae_e <= 1'b0; wen_e <= 1'b0; rcs_e <= 4'b0;
+      pre_n_o <= 1'b0; ren_o <= 1'b0; sae_o <= 1'b0; wen_o <= 1'b0; rcs_o <= 4'b0;
     end else begin
       ph   <= ph_next;
       live <= live | ph_next[0];
@@ -70,13 +71,13 @@ module seq (
       if (cn_e[0] && (live || ph_next[0])) col_e <= 1'b1;
       if (cn_o[0] && live) col_o <= 1'b1;
       // half E
-      pre_n_e <= ~(cn_e[4] | cn_e[5]);
+      pre_n_e <=  cn_e[4] | cn_e[5];
       ren_e   <=  cn_e[4] | cn_e[5];
       sae_e   <=  cn_e[5];
       wen_e   <= (cn_e[4] | cn_e[5] | cn_e[6]) & col_e;
       rcs_e   <= {cn_e[2], cn_e[1], cn_e[0], cn_e[7]};
       // half O
-      pre_n_o <= ~(cn_o[4] | cn_o[5]);
+      pre_n_o <=  cn_o[4] | cn_o[5];
       ren_o   <=  cn_o[4] | cn_o[5];
       sae_o   <=  cn_o[5];
       wen_o   <= (cn_o[4] | cn_o[5] | cn_o[6]) & col_o;

@@ -1,7 +1,8 @@
 #!/usr/bin/env python3
 """Writes cells/levels/seq_cosim.spice: the sequencer (rtl/seq.sv) as a d_cosim instance with
-its bridges. The generated file is committed beside this script; rerun it after a port change
-of rtl/seq.sv (`make levels`)."""
+its bridges, in two forms: seq_cosim (bit 9 only, for the macro bench) and seq_cosim10 (all ten
+bits, for the power bench). The generated file is committed beside this script; rerun it after a
+port change of rtl/seq.sv (`make levels`)."""
 import os
 
 HDR = """* seq_cosim: the SystemVerilog sequencer (rtl/seq.sv) in ngspice through d_cosim and Icarus.
@@ -73,7 +74,60 @@ def main():
         lines.append("adac%d [%s] [%s] seq_dac" % (i // 10, " ".join(a for a, _ in grp), " ".join(b for _, b in grp)))
     lines.append(".ends seq_cosim")
     with open(os.path.join(root, "cells", "levels", "seq_cosim.spice"), "w") as f:
-        f.write(HDR + "\n".join(lines) + "\n")
+        f.write(HDR + "\n".join(lines) + "\n" + "\n".join(ten()) + "\n")
+
+
+HDR10 = """
+* seq_cosim10: the same sequencer with all ten bits of the data path brought out (power bench:
+* all 80 columns as transistors). Its own models (seq10_*), the same bridge delays and {tcq}.
+* Before the first clock edge the sequencer's flops are X; here an X output is driven to 0 V
+* (out_undef = 0), so that no wordline or control line sits at mid-rail before reset (seq_cosim
+* drives X to VDD/2).
+* Ports: CLK RST_N DIN0..9 RD0..9 -> WD0..9 DOUT0..9, then per half (E, O) as seq_cosim: PRE_N
+* REN SAE WEN RSEL0..19 WSEL0..19 RCS0..3 WSW0..3; VDD VSS (unused: the bridges' levels are {vdd}).
+"""
+
+
+def ten():
+    bits = range(10)
+    ports = (["CLK", "RST_N"] + ["DIN%d" % b for b in bits] + ["RD%d" % b for b in bits]
+             + ["WD%d" % b for b in bits] + ["DOUT%d" % b for b in bits] + half("E") + half("O") + ["VDD", "VSS"])
+    lines = HDR10.strip("\n").split("\n")
+    lines += wrap(".subckt seq_cosim10 ", ports)
+    lines.append('.model seq10_vl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/seq"] delay={tcq}')
+    lines.append(".model seq10_adc adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p)")
+    lines.append(".model seq10_dac dac_bridge(out_low=0 out_high={vdd} out_undef=0 t_rise=30p t_fall=30p"
+                 " input_load=1e-15)")
+    ain = ["CLK", "RST_N"] + ["DIN%d" % b for b in bits] + ["RD%d" % b for b in bits]
+    lines += wrap("aadc [", ain, 12)
+    lines[-1] += "]"
+    din = ["d_clk", "d_rst_n"] + ["d_din%d" % b for b in bits] + ["d_rd%d" % b for b in bits]
+    lines += wrap("+ [", din, 12)
+    lines[-1] += "] seq10_adc"
+    # seq's ports: clk rst_n din[9:0] rd[9:0] | wd[9:0] dout[9:0] half E half O wsw_e[3:0] wsw_o[3:0]
+    ins = ["d_clk", "d_rst_n"] + ["d_din%d" % b for b in range(9, -1, -1)] + ["d_rd%d" % b for b in range(9, -1, -1)]
+    outs = (["d_wd%d" % b for b in range(9, -1, -1)] + ["d_dout%d" % b for b in range(9, -1, -1)]
+            + dh("e") + dh("o")
+            + ["d_wsw%d_e" % i for i in range(3, -1, -1)] + ["d_wsw%d_o" % i for i in range(3, -1, -1)])
+    seq = wrap("aseq [", ins, 12)
+    seq[-1] += "]"
+    seq += ["+ [" + " ".join(outs[0:10])] + ["+ " + " ".join(outs[i:i + 10]) for i in range(10, len(outs), 10)]
+    seq[-1] += "] seq10_vl"
+    lines += seq
+    pairs = [("d_wd%d" % b, "WD%d" % b) for b in bits] + [("d_dout%d" % b, "DOUT%d" % b) for b in bits]
+    for h, H in (("e", "E"), ("o", "O")):
+        pairs += [("d_pre_n_" + h, "PRE_N_" + H), ("d_ren_" + h, "REN_" + H), ("d_sae_" + h, "SAE_" + H),
+                  ("d_wen_" + h, "WEN_" + H)]
+        pairs += [("d_rsel%d_%s" % (i, h), "RSEL%d_%s" % (i, H)) for i in range(20)]
+        pairs += [("d_wsel%d_%s" % (i, h), "WSEL%d_%s" % (i, H)) for i in range(20)]
+        pairs += [("d_rcs%d_%s" % (i, h), "RCS%d_%s" % (i, H)) for i in range(4)]
+        pairs += [("d_wsw%d_%s" % (i, h), "WSW%d_%s" % (i, H)) for i in range(4)]
+    for i in range(0, len(pairs), 10):
+        grp = pairs[i:i + 10]
+        lines.append("adac%d [%s] [%s] seq10_dac" % (i // 10, " ".join(a for a, _ in grp),
+                                                    " ".join(b for _, b in grp)))
+    lines.append(".ends seq_cosim10")
+    return lines
 
 
 if __name__ == "__main__":
