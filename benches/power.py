@@ -85,8 +85,7 @@ def cell_of(p):
     return ("e" if p % 8 < 4 else "o"), p // 8, p % 4
 
 
-def deck(new, old, run_dir):
-    vdd = "{vdd}"
+def deck(new, old):
     lines = ["poplar-line power bench: 80 columns, drivers and reference at 200 MHz, random data"]
     lines.append(open(os.environ["SIGNOFF_HEADER"]).read())
     lines.append(".include " + os.environ["SIGNOFF_NETLIST"])
@@ -184,7 +183,7 @@ def main():
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
     rng = np.random.Generator(np.random.PCG64(SEED))
     new, old = stimulus(rng)
-    text, wave = deck(new, old, run_dir)
+    text, wave = deck(new, old)
     link = os.path.join(run_dir, "seqvvp")
     target = os.path.join(ROOT, "build", "rtl", "seq")
     if not os.path.exists(target):

@@ -62,7 +62,9 @@ set num_threads=1
 save v(RBL) v(VREF) v(Q) v(SAE) v(xcol.xc0.sn) v(WBL)
 let tstop = tr + 2.5*tp
 tran 100p $&tstop
-let tsae = tr + tp + 15p
+* RBL and VREF at sense-enable: the instant SAE starts to rise, before the StrongARM's own
+* edge kick (note 11) moves either input
+let tsae = tr + tp - 2p
 meas tran rbl_v find v(RBL) at=$&tsae
 meas tran vref_v find v(VREF) at=$&tsae
 meas tran sn_v find v(xcol.xc0.sn) at=$&tsae

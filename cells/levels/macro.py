@@ -14,9 +14,10 @@ import os
 
 ROOT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "..")
 
-# Pre-layout wire estimate: column pitch 2.5 um; metal wordline strapping about 1 ohm/um;
-# about 0.15 fF/um with neighbours. A half is 40 columns, 100 um wide.
-PITCH_UM = 2.5
+# Pre-layout wire estimate: column pitch 4.8 um (as benches/wl_driver.sp takes it); metal
+# wordline strapping about 1 ohm/um;
+# about 0.15 fF/um with neighbours. A half is 40 columns, 192 um wide.
+PITCH_UM = 4.8
 R_PER_UM = 1.0
 C_PER_UM = 0.15e-15
 
@@ -66,8 +67,8 @@ def main():
             w(f"Xb{sig}_{h} s_{sig}_{h} {sig}_{h} VDD VSS ctl_buf")
         for i in range(4):
             w(f"Xwcs{i}_{h} s_WSW{i}_{h} CLK WCS{i}_{h} VDD VSS wl_driver")
-        # lumped gate loads of the 36 other columns and the line's wire (100 um)
-        cw = 100 * C_PER_UM
+        # lumped gate loads of the 36 other columns and the line's wire across the half
+        cw = 40 * PITCH_UM * C_PER_UM
         w(f"Cpre_{h} PRE_N_{h} VDD {36 * ld['pre_n'] + cw:.4g}")
         for i in range(4):
             w(f"Crcs{i}_{h} RCS{i}_{h} VSS {9 * ld['rcs'] + cw:.4g}")
