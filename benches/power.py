@@ -6,7 +6,8 @@ the sequencer (rtl/seq.sv) through d_cosim (seq_cosim10, all ten bits), whose br
 transistor inputs; all 80 columns with their whole periphery, all 80 wordline drivers with their
 wire RC, every control line and bus through its transistor driver, the cells of the accessed rows
 (half-local 0..5) as transistors and the others as loads, and the sense reference at code 16.
-Each block group has its own supply (VDD_COL, VDD_WL, VDD_CTL, VDD_REF; see power.py).
+Each block group has its own supply (VDD_COL, VDD_WL, VDD_CTL, VDD_WD, VDD_CLK, VDD_REF; see
+power.py).
 
 Stimulus: CLK 200 MHz, 45 % high; RST_N as in benches/macro.sp (the first edge that samples it
 high is the sequencer's edge 156); DIN[9:0] a new random pixel each cycle (numpy PCG64, seed
@@ -17,8 +18,13 @@ macro bench), so that the reads of the run carry random data too. 4 pre-roll cyc
 
 Each supply's current is averaged over the 40 measured cycles only (not the reset or the
 pre-roll). Prints:
-  col_mw, wl_mw, ctl_mw, ref_mw  each block group's power (its share of transistor_mw)
-  transistor_mw                  their sum
+  col_mw      column periphery of the 80 columns (VDD_COL)
+  wl_mw       80 wordline drivers and 8 WCS gates (VDD_WL)
+  ctl_mw      every control-line and bus buffer: ctl_lines_mw + wd_bus_mw + clk_en_mw
+  ref_mw      ladder, follower and its 10 uA bias (VDD_REF)
+  transistor_mw   col_mw + wl_mw + ctl_mw + ref_mw
+  ctl_lines_mw    PRE_N, SAE, RCS buffers (VDD_CTL); wd_bus_mw  WD buffers (VDD_WD);
+  clk_en_mw       REN, WEN and CLK-to-WCS buffers (VDD_CLK), which macro.py does not have
   dout_toggles, rd_toggles, wbl_toggles   transitions in the measured cycles (data moved)
   read_errors, reads_checked     DOUT bits after edges 160..199 against the preloaded pixels
   write_errors, writes_checked   storage nodes of the rows written in the run against DIN
@@ -43,7 +49,8 @@ SEED = 20240601
 ROWS = 6
 FIRST = 156              # sequencer edge index of the first edge that samples RST_N high (t = 3 tp)
 MEAS0, MEAS1 = 160, 200  # measured cycles: edge 160 (pixel 0) .. edge 200
-SUPPLIES = (("col", "Vcol"), ("wl", "Vwl"), ("ctl", "Vctl"), ("ref", "Vref"))
+SUPPLIES = (("col", "Vs_col", "VDD_COL"), ("wl", "Vs_wl", "VDD_WL"), ("ctl_lines", "Vs_ctl", "VDD_CTL"),
+            ("wd_bus", "Vs_wd", "VDD_WD"), ("clk_en", "Vs_clk", "VDD_CLK"), ("ref", "Vs_ref", "VDD_REF"))
 
 
 def fail(msg):
@@ -98,7 +105,7 @@ def deck(new, old):
     # d_cosim loads the compiled sequencer through a short link in the run folder
     body = body.replace("$ROOT/build/rtl/seq", "./seqvvp")
     lines.append(body)
-    lines.append("Vcol VDD_COL 0 {vdd}\nVwl VDD_WL 0 {vdd}\nVctl VDD_CTL 0 {vdd}\nVref VDD_REF 0 {vdd}")
+    lines += ["%s %s 0 {vdd}" % (src, node) for _, src, node in SUPPLIES]
     lines.append("Ib VDD_REF IBIAS 10u")
     lines.append("Vclk CLK 0 pulse(0 {vdd} {tp-15p} 30p 30p {th-30p} {tp})")
     lines.append("Vrst RST_N 0 pwl(0 0 {2.3*tp} 0 {2.3*tp+40p} {vdd})")
@@ -115,7 +122,7 @@ def deck(new, old):
         text = "Vdin%d DIN%d 0 pwl(%s)" % (b, b, pwl(pts))
         lines += wrap_line(text)
     ports = (["CLK", "RST_N"] + ["DIN%d" % b for b in range(10)] + ["DOUT%d" % b for b in range(10)]
-             + ["T0", "T1", "T2", "T3", "T4", "IBIAS", "VDD_COL", "VDD_WL", "VDD_CTL", "VDD_REF", "0"])
+             + ["T0", "T1", "T2", "T3", "T4", "IBIAS", "VDD_COL", "VDD_WL", "VDD_CTL", "VDD_WD", "VDD_CLK", "VDD_REF", "0"])
     lines.append("Xp " + " ".join(ports) + " power")
     # defined start of every latch: sense output latches and data latches low, RD buses low;
     # storage nodes of rows 0..5 hold the previous line's pixels 0..47
@@ -133,7 +140,7 @@ def deck(new, old):
     # control
     t0, t1 = t_edge(MEAS0), t_edge(MEAS1)
     tstop = t1 + 0.2 * TP
-    save = ["v(clk)"] + ["i(%s)" % s for _, s in SUPPLIES]
+    save = ["v(clk)"] + ["i(%s)" % s for _, s, _ in SUPPLIES]
     save += ["v(dout%d)" % b for b in range(10)] + ["v(xp.rd%d)" % b for b in range(10)]
     save += ["v(xp.wbl%d_%s)" % (c, h) for h in "eo" for c in range(40)]
     written = written_cells()
@@ -141,7 +148,7 @@ def deck(new, old):
     ctl = [".control", "set num_threads=1"]
     ctl += wrap_line("save " + " ".join(save))
     ctl.append("tran 100p %.6gn" % (tstop * 1e9))
-    for name, src in SUPPLIES:
+    for name, src, _ in SUPPLIES:
         ctl.append("meas tran i_%s avg i(%s) from=%.6gn to=%.6gn" % (name, src, t0 * 1e9, t1 * 1e9))
         ctl.append('echo "i_%s_a = $&i_%s"' % (name, name))
     # final storage-node levels of the written cells
@@ -194,21 +201,24 @@ def main():
     path = os.path.join(run_dir, "power.sp")
     with open(path, "w") as f:
         f.write(text)
-    r = subprocess.run(["ngspice", "-b", path], cwd=run_dir, capture_output=True, text=True, timeout=3 * 3600)
-    with open(os.path.join(run_dir, "power.log"), "w") as f:
-        f.write(r.stdout + r.stderr)
+    # ngspice writes its log as it runs, so that a run stopped by a time-out leaves one
+    logpath = os.path.join(run_dir, "power.log")
+    with open(logpath, "w") as f:
+        r = subprocess.run(["ngspice", "-b", path], cwd=run_dir, stdout=f, stderr=subprocess.STDOUT,
+                           timeout=3 * 3600)
     if r.returncode != 0:
         fail("ngspice failed (see power.log)")
     vals = {}
-    for line in r.stdout.splitlines():
+    for line in open(logpath).read().splitlines():
         m = re.match(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)\s*$", line)
         if m:
             vals[m.group(1)] = float(m.group(2))
-    for name, _ in SUPPLIES:
+    for name, _, _ in SUPPLIES:
         if "i_%s_a" % name not in vals or not np.isfinite(vals["i_%s_a" % name]):
             fail("measure i_%s missing (see power.log)" % name)
     # a source delivering power carries negative current in ngspice
-    mw = {name: -vals["i_%s_a" % name] * vdd * 1e3 for name, _ in SUPPLIES}
+    mw = {name: -vals["i_%s_a" % name] * vdd * 1e3 for name, _, _ in SUPPLIES}
+    mw["ctl"] = mw["ctl_lines"] + mw["wd_bus"] + mw["clk_en"]
     # data moved: transitions in the measured window
     wpath = os.path.join(run_dir, "power_wave.txt")
     if not os.path.exists(wpath):
@@ -245,12 +255,15 @@ def main():
             if k not in vals:
                 fail("measure sn_%d_%d missing (see power.log)" % (p, b))
             write_err += int((vals[k] > vdd / 4) != bool((new[MEAS0 - FIRST + p] >> b) & 1))
-    total = sum(mw.values())
+    total = mw["col"] + mw["wl"] + mw["ctl"] + mw["ref"]
     print("col_mw = %.4f" % mw["col"])
     print("wl_mw = %.4f" % mw["wl"])
     print("ctl_mw = %.4f" % mw["ctl"])
     print("ref_mw = %.4f" % mw["ref"])
     print("transistor_mw = %.4f" % total)
+    print("ctl_lines_mw = %.4f" % mw["ctl_lines"])
+    print("wd_bus_mw = %.4f" % mw["wd_bus"])
+    print("clk_en_mw = %.4f" % mw["clk_en"])
     print("dout_toggles = %d" % dout_t)
     print("rd_toggles = %d" % rd_t)
     print("wbl_toggles = %d" % wbl_t)

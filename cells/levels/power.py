@@ -26,9 +26,11 @@ whose charge no supply would count here.
 Supplies, one per block group, so that the bench prints each block's share:
   VDD_COL  column periphery of the 80 columns (cells have no supply pin)
   VDD_WL   80 wordline drivers and the 8 WCS gates
-  VDD_CTL  control-line, REN/WEN, clock and WD bus buffers (the sequencer's bridges are levels
-           set by {vdd} and draw nothing)
+  VDD_CTL  PRE_N, SAE and RCS[w] buffers of both halves
+  VDD_WD   the ten WD[b] bus buffers
+  VDD_CLK  the buffers beyond macro.py: REN and WEN of both halves, CLK to the WCS gates
   VDD_REF  ladder, follower and the 10 uA bias (the bench feeds IBIAS from VDD_REF)
+The sequencer's bridges are levels set by {vdd} and draw nothing.
 Nothing that switches differently is merged: every column is its own instance.
 """
 import os
@@ -103,7 +105,8 @@ def main():
     out += column_subckt()
     w("")
     ports = (["CLK", "RST_N"] + ["DIN%d" % b for b in range(10)] + ["DOUT%d" % b for b in range(10)]
-             + ["T0", "T1", "T2", "T3", "T4", "IBIAS", "VDD_COL", "VDD_WL", "VDD_CTL", "VDD_REF", "VSS"])
+             + ["T0", "T1", "T2", "T3", "T4", "IBIAS", "VDD_COL", "VDD_WL", "VDD_CTL", "VDD_WD", "VDD_CLK",
+                "VDD_REF", "VSS"])
     out += wrap(".subckt power ", ports)
     seqports = (["CLK", "RST_N"] + ["DIN%d" % b for b in range(10)] + ["RD%d" % b for b in range(10)]
                 + ["s_WD%d" % b for b in range(10)] + ["DOUT%d" % b for b in range(10)])
@@ -118,11 +121,11 @@ def main():
     w("Xref T0 T1 T2 T3 T4 IBIAS VREF VDD_REF VSS sense_ref")
     w("Rvref_e VREF VREF_E 150\nCvref_e VREF_E VSS 12f\nRvref_o VREF VREF_O 150\nCvref_o VREF_O VSS 12f")
     w("* CLK to the eight WCS gates of both halves through a buffer (200 um of wire, 30 fF)")
-    w("Xbclk CLK CLKI VDD_CTL VSS ctl_buf\nCclki CLKI VSS 30f")
+    w("Xbclk CLK CLKI VDD_CLK VSS ctl_buf\nCclki CLKI VSS 30f")
     w("* WD[b] from the input register through its buffer, over both halves (200 um: 200 ohm, 30 fF);")
     w("* RD[b]: 8 tri-state drivers (4 words x 2 halves) to the output register (200 um, 30 fF)")
     for b in range(10):
-        w(f"Xbwd{b} s_WD{b} WDN{b} VDD_CTL VSS ctl_buf\nCwd{b}a WDN{b} VSS 15f\nRwd{b} WDN{b} WD{b} 200\n"
+        w(f"Xbwd{b} s_WD{b} WDN{b} VDD_WD VSS ctl_buf\nCwd{b}a WDN{b} VSS 15f\nRwd{b} WDN{b} WD{b} 200\n"
           f"Cwd{b}b WD{b} VSS 15f")
         w(f"Crd{b} RD{b} VSS 30f")
     for h in "EO":
@@ -132,7 +135,7 @@ def main():
             w(f"Xb{sig}_{h} s_{sig}_{h} {sig}_{h} VDD_CTL VSS ctl_buf")
             w(f"Cw{sig}_{h} {sig}_{h} VSS {cw:.4g}")
         for sig in ("REN", "WEN"):
-            w(f"Xb{sig}_{h} s_{sig}_{h} {sig}_{h} VDD_CTL VSS ctl_buf")
+            w(f"Xb{sig}_{h} s_{sig}_{h} {sig}_{h} VDD_CLK VSS ctl_buf")
             w(f"Cw{sig}_{h} {sig}_{h} VSS {50 * C_PER_UM:.4g}")
         for i in range(4):
             w(f"Xwcs{i}_{h} s_WSW{i}_{h} CLKI WCS{i}_{h} VDD_WL VSS wl_driver")
