@@ -1,8 +1,9 @@
 poplar-line column read after a hold: retention bench (and the margin bench's read)
 * architecture.md, bench "retention": one column with its 20 cells, precharge, StrongARM,
 * output latch and data latch; the sense reference at a static code through its follower, with
-* the other 79 StrongARMs of the macro on VREF (review R4), their inputs copying this RBL (all
-* 80 read the same data: the heaviest kick). Ideal control edges at the macro's schedule:
+* one more StrongARM on VREF for the other 79 of the macro, its input copying this RBL; it loads
+* VREF as one, not 79 (the kit's device subcircuits ignore m=, note 02): review R4's full load is
+* not yet in this bench (signoff/pending). Ideal control edges at the macro's schedule:
 *   cycles 1..4  the data latch takes the opposite of BIT and all 20 cells are written with it
 *   cycle 6      the data latch takes BIT; WWL0 high from edge 7 to edge 10 writes cell 0
 *   cycle 11     the data latch takes the opposite of BIT and holds it (WBL opposite, R8)
@@ -50,12 +51,11 @@ Xcol PRE_N SAE VREF RCS RD WD WCS RBL WBL Q
 + RWL0 RWLO RWLO RWLO RWLO RWLO RWLO RWLO RWLO RWLO RWLO RWLO RWLO RWLO RWLO RWLO RWLO RWLO RWLO RWLO
 + WWL0 WWLO WWLO WWLO WWLO WWLO WWLO WWLO WWLO WWLO WWLO WWLO WWLO WWLO WWLO WWLO WWLO WWLO WWLO WWLO
 + VDD 0 column
-* the other 79 StrongARMs on VREF and SAE, behind the VREF wire (about 300 um: 300 ohm, 45 fF)
+* the stand-in for the other StrongARMs, behind the VREF wire (about 300 um: 300 ohm, 45 fF)
 Einp INPL 0 RBL 0 1
 Rvw VREF VREFL 300
 Cvw VREFL 0 45f
-* the 79 see the same inputs and clock, and their mismatch is not this bench's: one instance, m=79
-Xsal SAE INPL VREFL OLP OLN VDD 0 strongarm m=79
+Xsal SAE INPL VREFL OLP OLN VDD 0 strongarm
 .ic v(Q)=0 v(WBL)=0
 .control
 set num_threads=1

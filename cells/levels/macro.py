@@ -6,8 +6,9 @@ Per half: the control-line drivers, all 20 RWL and 20 WWL drivers with their wor
 10-segment RC ladder (one segment per bit group of 4 columns) loaded by the cells' gates, the
 four bit-9 columns (one per word, word 3 the critical column at the far end) with all their
 cells as transistors, the other 36 columns' StrongARMs as transistors on VREF and SAE (review
-R4: all 80 sense inputs kick VREF), their inputs copying the RBL of their word's bit-9 column
-(the nine of a word as one instance with m=9),
+R4), their inputs copying the RBL of their word's bit-9 column. Only one StrongARM per word
+stands for the nine of that word (the kit's device subcircuits ignore m= and mult=, note 02), so
+VREF and SAE carry 8 sense inputs a half, not 40: review R4's load is not yet in this bench,
 and the rest of those columns as gate loads on PRE_N, RCS and WCS (tables/out/loads.txt).
 """
 import os
@@ -95,12 +96,12 @@ def main():
             w(f"+ {rw}")
             w(f"+ {ww}")
             w("+ VDD VSS column")
-        # the other 36 StrongARMs on VREF and SAE, each fed a copy of its word's bit-9 RBL. The
-        # nine of one word see the same inputs and clock and no mismatch is drawn here, so they
-        # are one instance with m=9: the same charge on VREF and SAE, a ninth of the devices.
+        # one StrongARM per word for the other 36 of the half, fed a copy of its word's bit-9
+        # RBL. It stands for nine but loads VREF and SAE as one: the kit's device subcircuits
+        # ignore m= (checked: the same drain current with m=9; note 02). Open: signoff/pending.
         for wd in range(4):
             w(f"Einp{wd}_{h} INPL{wd}_{h} VSS RBL{wd}_{h} VSS 1")
-            w(f"Xsal{wd}_{h} SAE_{h} INPL{wd}_{h} VREF_{h} OLP{wd}_{h} OLN{wd}_{h} VDD VSS strongarm m=9")
+            w(f"Xsal{wd}_{h} SAE_{h} INPL{wd}_{h} VREF_{h} OLP{wd}_{h} OLN{wd}_{h} VDD VSS strongarm")
     w(".ends macro")
     with open(os.path.join(ROOT, "cells", "levels", "macro.spice"), "w") as f:
         f.write("\n".join(out) + "\n")

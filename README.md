@@ -36,7 +36,35 @@ nothing is extracted. The table is filled from `build/signoff/poplar-line/report
 named under it. Only `SIGNOFF PASS`, the last line of `signoff run`, is signed off; this tree ends
 `SIGNOFF OPEN` because the items in `signoff/pending` are still open.
 
-RESULTS_TABLE
+Binding rows of the specification (limits in `signoff/poplar-line.limits.toml`), worst corner
+first; each figure names its run. Runs on 2026-12-22/23 of this tree's benches:
+`signoff sim signoff/poplar-line.toml macro --at fclk=200e6` (all five corners, 27 min a run on
+a loaded 8-core machine, about 15 min alone), the `signoff run` whose logs were read for margin,
+offset, ref_ac and retention, and `benches/weak_cell.py` at every corner through `signoff sim`.
+
+| row | limit | result (schematic) | run |
+|---|---|---|---|
+| line_delay: bit errors, 200 MHz, 45 % high phase | = 0 | 0 of 320 at tt, ss, ff, fs, sf | macro |
+| read_margin: the smaller side, after one line of hold, trimmed | >= 120 mV | 282 (ss), 284 (fs), 287 (sf), 312 (tt), 350 (ff) mV | margin |
+| sense_offset: sigma, 100 fixed seeds, tt | <= 10 mV | 5.44 mV | offset |
+| retention: one after 2 us, ff 85 C | = 1 | 1 (margin 1615 mV) | retention |
+| reference_pm: follower with 80 inputs, both trim ends | >= 55 deg | 73.3 (fs) .. 74.2 (sf) deg | ref_ac |
+| power: 200 MHz, random data, tt | <= 2.4 mW | open: the sequencer's routed estimate needs its flow (pending) | power |
+| model_margin | <= 20 mV | open: the Python model is not built (pending) | - |
+
+The project's own rows (docs/review.md): latch_write 0.17..0.36 ns (<= 1.2), rd_setup
+3.57..3.78 ns (>= 1), weak_cell met at ss, fs, sf and ff in the runs of note 51 (worst of 1600 with 3 sigma of
+sense offset; tt was not run there), vref_err 27.9..42.1 mV against 15 mV: a miss, pending (note 33). Stretch: line_delay at
+250 MHz is run by `signoff run` at every corner and gates nothing.
+
+Not yet true of these figures: the macro and column benches carry 8 of the 40 StrongARMs a half
+on VREF and SAE (note 02); the sequencer's outputs are delayed by the architecture's 0.95 ns at
+every corner, not by a routed clock-to-out; nothing is extracted.
+
+![read-write slot](docs/slot.png)
+
+`docs/slot.png`: one read-write slot of the critical column (half E, word 3, column 39) at tt,
+drawn by `docs/plot_slot.py` from the macro run named in its title.
 
 ## Set-up and use
 
