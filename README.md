@@ -77,6 +77,9 @@ signed off).
     make test     # the tests: device tables and corner check, rtl bench, then `signoff run`
 
 `.ci/run` installs what the tests import and calls `make test`, then prints `signoff/pending`.
+On a clean clone with an empty HOME it took 3487 s (58 min) on 8 cores on 2026-12-23 and ended
+`SIGNOFF OPEN` (exit 0); the ten macro runs (five corners at 200 and 250 MHz, 15 to 36 min each
+when eight run at once) set that time.
 While designing, one bench at one corner: `signoff sim signoff/poplar-line.toml BENCH --corner tt`.
 
 ## Layout of the tree

@@ -16,7 +16,7 @@ A finding whose run misses its budget stays listed as a miss.
 | R6 sense window hung on the duty | SAE from a rising-edge flop (rtl/seq.sv); macro at 45 % high phase at every corner; rtl at 45 % and 55 % | see line_delay in README; rtl 0 failures at both duties | met |
 | R7 a bisection could measure the wrong die | `offset`: one transient, seeded slow ramp up and down, 100 fixed seeds at tt; the log prints dvth_mv of the input pair | sigma 5.44 mV (limit 10, design 8); mean -0.55 mV | met |
 | R8 a stored one of 0.8 V at ss | margin and retention print sn_v at the read; cell bench sn_one_v | sn_v at the read 0.84 V ss, 0.83 V fs, 1.08 V tt; retention at ff 85 C after 2 us: margin 1615 mV, one_ok 1 | met |
-| R9 the power bench would not count control lines | `power` (command): every control line and bus behind its transistor driver, a supply per block group | not finished in this tree's runs: the bench's first cut was still running when this table was written | open (pending power) | sequencer share pending (no flow yet) |
+| R9 the power bench would not count control lines | `power` (command): every control line and bus behind its transistor driver, a supply per block group | clean-clone CI run at tt: transistor_mw 0.988 (budget about 1.3): column periphery 0.526, wordline drivers 0.074, control-line and bus buffers 0.349 (PRE_N/SAE/RCS 0.124, WD 0.146, REN/WEN/clock 0.079), reference 0.039 mW; 0 read and 0 write errors in its 40 cycles | transistor share met; total open (pending power: no sequencer share until the flow) | sequencer share pending (no flow yet) |
 | case 1 (second review) cell mismatch never simulated | `weak_cell`: worst of 1600 (3.227 sigma on MW, MS, MR) with 3 sigma of sense offset, every corner; project row `weak_cell` | held: with MW 0.42/0.15 the weak one read as zero at ss (-343 mV) and fs (-418 mV) (note 50); cell resized (note 51) | met after the resize at ss, fs, sf and ff in note 51's runs (weak one +734 mV at fs, +1229 mV at ss) |
 | case 2 (second review) neighbour RBL coupling | needs the drawn column with an abutted copy each side | not built yet (`neighbour_coupling` in signoff/pending) | not built |
 | case 3 (second review) sequencer without delays | macro: every sequencer output 0.95 ns after its edge, WCS made from CLK in transistors; project rows `latch_write` (<= 1.2 ns) and `rd_setup` (>= 1 ns) | latch_write_ns 0.17 (ff) .. 0.36 (ss) ns, latch_errors 0; rd_setup_ns 3.57 (ss) .. 3.78 (ff) ns, at all five corners | met (with the architecture's 0.95 ns, not a routed figure) |
