@@ -1,18 +1,16 @@
 # poplar-line: set-up, benches and tests.
 #   make          the macro bench at typical, and the read-write slot plot for the README
-#   make test     what .ci/run calls: unit checks, then the whole sign-off run
+#   make test     what .ci/run calls: unit checks, the layout, then both sign-off configurations
+#   make levels   regenerates every generated level in cells/levels/ from its script
+#   make crossings  the blocks' shortest benches at the crossing corners (outside CI): doc/crossings.md
 SHELL := /bin/bash
 CONFIG := signoff/poplar-line.toml
 PY ?= python3
+# runs side by side: a macro run holds 2.7 GB (the kit's model cards), so 7 fit in 23 GB (note 41)
+JOBS ?= 7
 
-.PHONY: all rtl levels tables macro test signoff pending clean
+.PHONY: all levels tables layout macro test signoff crossings pending clean
 all: macro
-
-build/rtl/seq: rtl/seq.sv
-	mkdir -p build/rtl
-	iverilog -g2012 -o $@ rtl/seq.sv
-
-rtl: build/rtl/seq
 
 tables:
 	$(PY) tables/devices.py
@@ -21,15 +19,26 @@ tables:
 levels:
 	$(PY) cells/levels/seq_cosim.py
 	$(PY) cells/levels/macro.py
+	$(PY) cells/levels/power.py
 
-macro: rtl
+# the drawn column (layout/column.py, gdstk); build/ is not committed
+layout:
+	mkdir -p build/gds
+	$(PY) layout/column.py build/gds/column.gds
+
+macro: layout
 	signoff sim $(CONFIG) macro --corner tt
-	$(PY) docs/plot_slot.py build/signoff/poplar-line.sim.macro/spec/macro/tt/macro_wave.txt docs/slot.png
+	$(PY) doc/plot_slot.py build/signoff/poplar-line.sim.macro/spec/macro/tt/macro_wave.txt doc/slot.png
 
-test: rtl
+test: layout
 	$(PY) tables/devices.py
-	bash benches/rtl.sh
-	signoff run $(CONFIG)
+	$(PY) tests/macro_post_test.py
+	signoff run -j $(JOBS) signoff/column.toml
+	signoff run -j $(JOBS) $(CONFIG)
+
+# each block's shortest bench at signoff/crossings.toml's corners, two at a time; writes doc/crossings.md
+crossings:
+	$(PY) benches/crossings.py
 
 pending:
 	@cat signoff/pending

@@ -4,14 +4,16 @@ poplar-line macro bench: exact one-line delay on transistors
 * (word 3 the critical column at the far end of every wordline) have all 20 cells as
 * transistors; all 80 StrongARMs hang on VREF. Line 1 is preloaded on the storage nodes; over
 * 4 pre-roll and 320 cycles lines 2 and 3 of tests/cases/macro_pattern.txt are written and
-* lines 1 and 2 read. CLK has a 45 % high phase. The post script benches/macro_post.py counts
-* bit errors and reads the latch write, RD setup and VREF error from the saved waveforms.
+* lines 1 and 2 read. CLK has a 45 % high phase. benches/macro.py runs this deck after the
+* sign-off header, with rtl/seq.sv compiled into the run folder (./seq), and
+* benches/macro_post.py counts bit errors and reads the latch write, RD setup and VREF error from
+* the saved waveforms.
 .param fclk=200e6
 .param tp={1/fclk}
 .param th={0.45*tp}
 * every sequencer output leaves its flop 0.95 ns after the edge: WD's clock-to-out at ss that
 * architecture.md ("Schedule") budgets, taken at every corner (no routed sequencer yet); a
-* longer clock-to-out only shortens the latch write and the RD setup (see docs/review.md).
+* longer clock-to-out only shortens the latch write and the RD setup (see doc/design_review.rst).
 .param tcq=0.95n
 * the static trim code (TRIM[4:0]) and the level a written one leaves on a storage node
 .param code=16
@@ -47,5 +49,7 @@ let tstop = 327/fclk
 tran 100p $&tstop
 wrdata macro_wave.txt v(clk) v(dout9) v(din9) v(xm.rd9) v(xm.wd9) v(xm.wcs3_e) v(xm.wbl3_e)
 + v(xm.wcs3_o) v(xm.wbl3_o) v(xm.vref_e) v(xm.vref_o) v(xm.sae_e) v(xm.sae_o) v(xm.rbl3_e) v(xm.rbl3_o) v(xm.q3_e)
+* time points, rejected steps and solver times, for the profile in the README
+rusage all
 .endc
 .end

@@ -1,18 +1,20 @@
 #!/usr/bin/env python3
-"""Post script of the macro bench: reads macro_wave.txt that benches/macro.sp wrote in
-$SIGNOFF_DIR and prints its figures.
+"""Figures of the macro bench: reads macro_wave.txt that benches/macro.sp wrote in
+$SIGNOFF_DIR and prints them (benches/macro.py calls it after the run).
 
   bit_errors     DOUT9 bits, sampled 0.8 period after each of the 320 checked edges, that differ
                  from bit 9 of the pixel of one line earlier (tests/cases/macro_pattern.txt)
   bits_checked   how many were compared (320: every pixel of lines 1 and 2)
-  vref_err_mv    largest |VREF - its value before the first sense| at the start (10 %) of any
-                 SAE rise, both halves: what earlier kicks left
+  vref_err_mv    largest |VREF - its value before the first sense| just before any SAE rise
+                 (the last point with SAE under 1 % of VDD), both halves: what earlier kicks left
   latch_write_ns longest WD9-to-WBL time (50 % to 50 %) of the critical columns' data latches
                  over every write that changed the latch (budget 1.2 ns)
   latch_slack_ns shortest time from WBL reaching 90 % of its new level to WCS falling
-  latch_errors   WCS pulses after which WBL holds other than WD9's level at WCS's fall
-  rd_setup_ns    shortest time from RD9's last 50 % crossing to the DOUT flop's rising edge
-                 (budget 1 ns)
+  latch_errors   WCS pulses after which WBL holds other than bit 9 of the pattern's pixel that
+                 pulse writes, or pulses of word 3 in a cycle of another word or half
+  rd_setup_ns    over every checked edge of the DOUT flop, the shortest time from RD9's last
+                 50 % crossing to the edge; negative (the time still missing) where RD9 holds
+                 the wrong level at the edge (budget 1 ns)
 Every figure comes from the waveform; a missing file, a short run or a missing edge exits 1.
 """
 import os
@@ -64,7 +66,7 @@ def main():
         fail("only %d rising clock edges; the run stopped early" % len(edges))
     tp = float(np.median(np.diff(edges)))
 
-    root = os.environ.get("SIGNOFF_ROOT", os.getcwd())
+    root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
     pat = os.path.join(root, "tests", "cases", "macro_pattern.txt")
     lines = [[int(x, 16) for x in ln.split()] for ln in open(pat) if not ln.startswith("#")]
     if len(lines) != 3 or any(len(ln) != N for ln in lines):
@@ -82,34 +84,47 @@ def main():
     print("bit_errors = %d" % errors)
     print("bits_checked = %d" % checked)
 
-    # VREF at each sense against its value before the first sense
+    # VREF just before each SAE edge against its value before the first sense (review R17):
+    # what the earlier senses of both halves left, read before this sense's own edge couples in
     err = 0.0
     n_sense = 0
     for h in "eo":
-        # SAE's 10 % point: the StrongARMs have not yet drawn their own charge, so this is what
-        # the earlier senses of both halves left on VREF (budget: 15 mV, 20 ns after a kick)
-        sae = [x for x, _ in crossings(t, w["sae_" + h], 0.1 * vdd, rising=True)]
-        if not sae:
+        sae, vref = w["sae_" + h], w["vref_" + h]
+        rises = [x for x, _ in crossings(t, sae, 0.1 * vdd, rising=True)]
+        if not rises:
             fail("no SAE rise in half %s" % h)
-        q = at(t, w["vref_" + h], sae[0] - 1.5 * tp)
-        for x in sae:
-            err = max(err, abs(at(t, w["vref_" + h], x) - q))
+        q = at(t, vref, rises[0] - 1.5 * tp)
+        for x in rises:
+            quiet = np.where((t < x) & (sae < 0.01 * vdd))[0]
+            if len(quiet) == 0:
+                fail("SAE of half %s never low before its edge at %.3g s" % (h, x))
+            err = max(err, abs(vref[quiet[-1]] - q))
             n_sense += 1
     print("vref_err_mv = %.2f" % (err * 1e3))
     print("senses = %d" % n_sense)
 
-    # data latches of the critical columns (word 3 of each half)
-    worst_write, worst_slack, latch_err, writes = 0.0, 1e9, 0, 0
+    # data latches of the critical columns (word 3 of each half), against the pattern: the
+    # WCS pulse that opens at edge j writes pixel j-6 of lines 2 and 3 (tests/cases/macro_pattern.py)
+    edges_a = np.array(edges)
+    worst_write, worst_slack, latch_err, writes, judged = 0.0, 1e9, 0, 0, 0
     for h in "eo":
         wcs, wbl, wd = w["wcs3_" + h], w["wbl3_" + h], w["wd9"]
         cr = crossings(t, wcs, half)
         pulses = [(cr[i][0], cr[i + 1][0]) for i in range(len(cr) - 1) if cr[i][1] and not cr[i + 1][1]]
         for r, f in pulses:
-            want = at(t, wd, f) > half
+            k = int(np.argmin(np.abs(edges_a - r))) - 6
+            if not 0 <= k < 2 * N:
+                continue
+            judged += 1
+            want = (lines[1 + k // N][k % N] >> 9) & 1
+            row = (k % N) // 4
+            if k % 4 != 3 or "eo"[row % 2] != h:
+                latch_err += 1  # a pulse of word 3 of this half where another word or half writes
+                continue
             after = at(t, wbl, f + 0.25 * tp) > half
-            latch_err += want != after
+            latch_err += after != bool(want)
             before = at(t, wbl, r - 0.02 * tp) > half
-            if before == want:
+            if before == bool(want):
                 continue
             writes += 1
             sel = (t >= r) & (t <= f + 0.25 * tp)
@@ -126,24 +141,32 @@ def main():
             x9 = crossings(t[sel], wbl[sel], lvl)
             t9 = x9[-1][0] if x9 else f + 0.25 * tp
             worst_slack = min(worst_slack, f - t9)
-    if writes == 0:
-        fail("no data-latch write changed a critical column's WBL")
+    if writes == 0 or judged < 2 * N // 4:
+        fail("%d critical-column latch pulses judged, %d changed WBL (expected %d and some)"
+             % (judged, writes, 2 * N // 4))
     print("latch_write_ns = %.3f" % (worst_write * 1e9))
     print("latch_slack_ns = %.3f" % (worst_slack * 1e9))
     print("latch_errors = %d" % latch_err)
     print("latch_writes = %d" % writes)
+    print("latch_judged = %d" % judged)
 
-    # RD9 setup to the DOUT flop's edges that are checked
+    # RD9 at each checked edge of the DOUT flop: the time since it last crossed to the pixel's
+    # level, or, if it holds the wrong level at the edge, minus the time until it gets there
     setup = 1e9
     rd = w["rd9"]
     for k in range(2 * N):
         e = edges[k + 6]
-        sel = (t > e - tp) & (t <= e)
-        xs = crossings(t[sel], rd[sel], half)
-        if xs:
-            setup = min(setup, e - xs[-1][0])
-    if setup == 1e9:
-        fail("RD9 never changed")
+        want = (lines[k // N][k % N] >> 9) & 1
+        if (at(t, rd, e) > half) == bool(want):
+            sel = (t > e - tp) & (t <= e)
+            xs = crossings(t[sel], rd[sel], half)
+            s_k = e - xs[-1][0] if xs else tp
+        else:
+            sel = (t > e) & (t <= e + tp)
+            xs = crossings(t[sel], rd[sel], half)
+            s_k = xs[0][0] - e if xs else tp
+            s_k = -s_k
+        setup = min(setup, s_k)
     print("rd_setup_ns = %.3f" % (setup * 1e9))
 
 

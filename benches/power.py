@@ -27,7 +27,11 @@ pre-roll). Prints:
   clk_en_mw       REN, WEN and CLK-to-WCS buffers (VDD_CLK), which macro.py does not have
   dout_toggles, rd_toggles, wbl_toggles   transitions in the measured cycles (data moved)
   read_errors, reads_checked     DOUT bits after edges 160..199 against the preloaded pixels
+                                 (40 pixels: all ten bits of all 4 words of both halves, so
+                                 every one of the 80 columns; project row read_errors, R13)
   write_errors, writes_checked   storage nodes of the rows written in the run against DIN
+                                 (36 pixels, again every column; project row write_errors)
+The sequencer is rtl/seq.sv of this tree, compiled by iverilog into the run folder (review R14).
 The sequencer's routed estimate at typical (sequencer_mw) needs the OpenROAD flow, which is not
 built yet: this bench prints neither sequencer_mw nor total_mw (the limits row power.total_mw
 stays open until the flow exists).
@@ -39,6 +43,9 @@ import subprocess
 import sys
 
 import numpy as np
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import ngrun  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 FCLK = 200e6
@@ -63,16 +70,7 @@ def t_edge(k):
     return (k - FIRST + 3) * TP
 
 
-def inline(text):
-    """Replace `.include $ROOT/...` lines by the files' text (signoff does this for decks)."""
-    out = []
-    for line in text.splitlines():
-        m = re.match(r"\s*\.include\s+\$ROOT/(\S+)", line, re.I)
-        if m:
-            out.append(inline(open(os.path.join(ROOT, m.group(1))).read()))
-        else:
-            out.append(line)
-    return "\n".join(out)
+inline = ngrun.inline
 
 
 def pwl(times_vals):
@@ -100,10 +98,11 @@ def deck(new, old):
                  % (TP, TCQ, CODE))
     lines.append("* KLU: the netlist is large and has no .noise")
     lines.append(".option klu")
+    # d_cosim loads ./seq, rtl/seq.sv compiled in the run folder (review R14)
     body = inline(".include $ROOT/cells/levels/seq_cosim.spice\n.include $ROOT/cells/levels/sense_ref.spice\n"
                   ".include $ROOT/cells/levels/power.spice")
-    # d_cosim loads the compiled sequencer through a short link in the run folder
-    body = body.replace("$ROOT/build/rtl/seq", "./seqvvp")
+    if 'sim_args=["./seq"]' not in body:
+        fail("cells/levels/seq_cosim.spice does not load ./seq from the run folder")
     lines.append(body)
     lines += ["%s %s 0 {vdd}" % (src, node) for _, src, node in SUPPLIES]
     lines.append("Ib VDD_REF IBIAS 10u")
@@ -191,13 +190,7 @@ def main():
     rng = np.random.Generator(np.random.PCG64(SEED))
     new, old = stimulus(rng)
     text, wave = deck(new, old)
-    link = os.path.join(run_dir, "seqvvp")
-    target = os.path.join(ROOT, "build", "rtl", "seq")
-    if not os.path.exists(target):
-        fail("build/rtl/seq is missing: run `make rtl` first")
-    if os.path.lexists(link):
-        os.remove(link)
-    os.symlink(target, link)
+    ngrun.compile_seq("power")
     path = os.path.join(run_dir, "power.sp")
     with open(path, "w") as f:
         f.write(text)

@@ -5,9 +5,10 @@ poplar-line ref_ac: sense reference follower, loop gain at both trim ends, tap e
 *    VREF - TAP on it, and the supply power is read on it (source Vdd: ladder + OTA).
 * 2. The loop-gain copy: ref_ladder + ref_ota + ref_decap (the same decap subcircuit that sense_ref
 *    uses) with the follower's feedback broken for AC between the OTA output VA and its INN gate FB:
-*    Lbrk (1 MH) closes the loop at DC, so the operating point is the closed follower's, and Cbrk
+*    Lbrk (1 GH: its reactance stays far above the OTA's output resistance down to 1 Hz, note 73)
+*    closes the loop at DC, so the operating point is the closed follower's, and Cbrk
 *    (1 F) drives FB from Vinj for AC. The break is at a gate: the output side loses only M2's
-*    gate capacitance (0.33 pF, and bootstrapped by the tail in the closed loop) beside 4 pF of
+*    gate capacitance (0.33 pF, and bootstrapped by the tail in the closed loop) beside 12 pF of
 *    decap and the StrongARMs. Loop gain T = -v(va)/v(fb); phase margin = 180 + phase(T) where
 *    |T| = 1. VA drives the VREF wiring and the 80 StrongARMs of both halves.
 * VREF wiring (pre-layout estimate): per half a 150 ohm / 12 fF feed from the reference (the
@@ -44,7 +45,7 @@ Xsr T0 T1 T2 T3 T4 IBIAS VREF VDD 0 sense_ref
 Xlad T0 T1 T2 T3 T4 TAPL VDDA 0 ref_ladder
 Xota TAPL FB VA IBIASL VDDA 0 ref_ota
 Xdec VA 0 ref_decap
-Lbrk VA FB 1e6
+Lbrk VA FB 1e9
 Cbrk FB INJ 1
 Vinj INJ 0 dc 0 ac 1
 
@@ -173,7 +174,7 @@ foreach code 0 31
   alter vt2 dc = (floor(b/4) % 2) * $vs
   alter vt3 dc = (floor(b/8) % 2) * $vs
   alter vt4 dc = (floor(b/16) % 2) * $vs
-  ac dec 50 100 1g
+  ac dec 50 1 1g
   let tl = -v(va)/v(fb)
   let tdb = db(tl)
   let tph = 180/pi*cph(tl)
@@ -189,15 +190,15 @@ foreach code 0 31
     let pm = -999
   end
   if t0db < 20
-    echo "code $code: loop gain at 100 Hz below 20 dB (operating point suspect)"
+    echo "code $code: loop gain at 1 Hz below 20 dB (operating point suspect)"
     let pm = -999
   end
   if abs(ph0) > 5
-    echo "code $code: loop phase at 100 Hz not near 0 deg (break or unwrap wrong)"
+    echo "code $code: loop phase at 1 Hz not near 0 deg (break or unwrap wrong)"
     let pm = -999
   end
   let fumhz = fu/1e6
-  echo "code $code: loop gain at 100 Hz $&t0db dB, unity gain at $&fumhz MHz, phase margin $&pm deg"
+  echo "code $code: loop gain at 1 Hz $&t0db dB, unity gain at $&fumhz MHz, phase margin $&pm deg"
   if pm < $pmmin
     set pmmin = "$&pm"
   end

@@ -85,8 +85,10 @@ meas tran t_cs4 when v(wcs)=$&vh fall=2
 meas tran wmin1 min v(wbl) from=$&t_cs1 to=19.95n
 meas tran wmax0 max v(wbl) from=$&t_cs4 to=35n
 let nfail = (t_wd1 lt 0) + (t_wb1 lt 0) + (t_cs1 lt 0) + (t_wd4 lt 0) + (t_wb4 lt 0) + (t_cs4 lt 0) + (wmin1 lt 0) + (wmax0 gt 8)
+* write_fails: measures that found nothing; t_wb1 or t_wb4 (may_fail) when a write never reached
+* 10 % of its level, which sets write_ns = 1e6
+echo "write_fails = $&nfail"
 if nfail > 0
-  echo "ERROR: $&nfail measures failed (a write that never reached 10 % of its level fails here)"
   let write_ns = 1e6
   let write_slack_ns = -1e6
   let hold_ok = 0

@@ -18,17 +18,22 @@ threshold mismatch still reads correctly at the code that the test picks on nomi
        hold, its MS conducts more at the raised SN); rows 1..19 hold ones and leak RBL away
        through their off MR. All 20 at the worst of 1600 at once is a bound, not a likely column.
   3. The sense offset: the StrongARM in the simulation is nominal, so each margin is reduced by
-     the worst-case offset to budget, 3 sigma of the offset bench's sigma (5.47 mV measured at
-     tt, 100 samples): 3 x 5.47 = 16.4 mV.
-Prints weak_margin1_mv (VREF - RBL of the weak one at SAE, less 16.4 mV), margin0_mv (RBL of the
-zero - VREF, less 16.4 mV), code, sn_v (the weak cell's storage node at the read, for the MW
+     three times the specification's sense offset limit (sense_offset, sigma <= 10 mV): 30 mV
+     (review R16).
+The output latch starts opposite the expected bit (review R12), so a wrong decision makes that
+read's margin negative and weak_ok 0.
+Prints weak_margin1_mv (VREF - RBL of the weak one at SAE, less 30 mV), margin0_mv (RBL of the
+zero - VREF, less 30 mV), code, sn_v (the weak cell's storage node at the read, for the MW
 direction kept; measured at SAE as benches/retention.sp does, where RWL's rise has lifted SN
 above its stored level: with the earlier 0.42/0.15 MW alone at +179 mV at fs, 0.69 V at SAE
-against 0.61 V just before the read), weak_ok (1 when both margins are > 0), and for the log:
-the sigmas and shifts, both MW directions' raw margins, the raw zero margin, the RBL levels and
-decisions_ok (the nominal latch's own decisions in the two kept reads).
-Runs ngspice itself on $SIGNOFF_HEADER and $SIGNOFF_NETLIST in $SIGNOFF_DIR through margin.py's
-functions; exits 1 when a simulation fails, a measure is missing or the fixture's sizes differ
+against 0.61 V just before the read), weak_ok (1 when both margins are > 0 and both decisions right), and for the log:
+the sigmas and shifts, both MW directions' raw margins, the raw zero margin, the RBL levels, the
+two kept reads' hold figures (as margin.py's hold0_mv, hold1_mv), the charge drawn from VREF and
+SAE in the weak one's read, and decisions_ok (the nominal latch's own decisions in the two kept
+reads; weak_ok needs it too).
+The code is picked by benches/trim_pick.py, as in benches/margin.py, and the reads are margin.py's
+deck (benches/retention.sp with the other 79 StrongARMs on VREF and SAE, review R10).
+Runs ngspice itself on $SIGNOFF_HEADER and $SIGNOFF_NETLIST in $SIGNOFF_DIR (benches/ngrun.py); exits 1 when a simulation fails, a measure is missing or the fixture's sizes differ
 from cells/gc3t.spice.
 
 Mismatch numbers (kit sky130A, $PDK_ROOT/sky130A/libs.tech/combined/continuous):
@@ -60,19 +65,20 @@ import re
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-import margin  # noqa: E402  (benches/margin.py: header, inline, run, read, vref_dc)
+import margin  # noqa: E402  (benches/margin.py: deck_body, read, vref_dc)
+import ngrun  # noqa: E402
+import trim_pick  # noqa: E402
 
 ROOT = margin.ROOT
 N_CELLS = 1600                 # 2 halves x 20 rows x 40 columns
 Z_WORST = 3.227                # Phi^-1(1 - 1/1600) = 3.2272
 A_VT_MV_UM = 3.356             # sw_mm_vth0_sky130_fd_pr__nfet_01v8 (models_global.spice), mV um
-OFFSET_SIGMA_MV = 5.47         # offset bench, tt, 100 samples
-OFFSET_ALLOW_MV = 16.4         # 3 sigma of the StrongARM offset, taken off each margin
+OFFSET_SPEC_MV = 10.0          # specification: sense_offset sigma <= 10 mV
+OFFSET_ALLOW_MV = 3 * OFFSET_SPEC_MV   # taken off each margin (review R16)
 
 
 def fail(msg):
-    print("weak_cell: " + msg)
-    sys.exit(1)
+    ngrun.fail("weak_cell", msg)
 
 
 def sigma_vt_mv(w, l):
@@ -115,12 +121,7 @@ def read_cells(bit, code, cells, fix_text, tag):
     """benches/retention.sp as margin.read builds it (one line of hold, the code, the bit), at the
     corner's supply and temperature, with the rows in `cells` (row -> (dvw, dvs, dvr) in V) made
     gc3t_weak with those gate shifts."""
-    text = open(os.path.join(ROOT, "benches", "retention.sp")).read()
-    title, body = text.split("\n", 1)
-    body = re.sub(r"^\.param thold=.*$", ".param thold={%d*tp}" % margin.HOLD_CYCLES, body, flags=re.M)
-    body = re.sub(r"^\.param code=.*$", ".param code=%d" % code, body, flags=re.M)
-    body = re.sub(r"^\.param bit=.*$", ".param bit=%d" % bit, body, flags=re.M)
-    body = margin.inline(body)
+    title, body = margin.deck_body(bit, code)
     done = []
 
     def swap(m):
@@ -133,9 +134,9 @@ def read_cells(bit, code, cells, fix_text, tag):
     body = re.sub(r"^(Xc(\d+)\s+\S+\s+\S+\s+\S+\s+\S+\s+\S+)\s+gc3t\s*$", swap, body, flags=re.M)
     if sorted(done) != sorted(cells):
         fail("column: cell rows %s not found as gc3t instances" % sorted(set(cells) - set(done)))
-    deck = title + "\n" + margin.header() + fix_text + "\n" + body + "\n"
-    v = margin.run(deck, "weak%d_%s" % (bit, tag))
-    for k in ("rbl_v", "vref_v", "sn_v", "margin_mv", "one_ok"):
+    deck = title + "\n" + ngrun.header() + fix_text + "\n" + body + "\n"
+    v = ngrun.run("weak_cell", deck, "weak%d_%s" % (bit, tag))
+    for k in margin.READ_KEYS:
         if k not in v:
             fail("read of a %d (%s): no %s printed" % (bit, tag, k))
     return v
@@ -143,18 +144,8 @@ def read_cells(bit, code, cells, fix_text, tag):
 
 def main():
     fix_text, sig, shift = fixture()
-    # 1. the code, at the test condition, nominal cells: as benches/margin.py main() picks it
-    mid = 16
-    one = margin.read(1, mid, 1.8, 25, "test")
-    zero = margin.read(0, mid, 1.8, 25, "test")
-    vref = margin.vref_dc(1.8, 25)
-    passing = [c for c in range(32) if one["rbl_v"] < vref[c] < zero["rbl_v"]]
-    if not passing:
-        print("window_lo = -1\nwindow_hi = -1")
-        fail("no code passes at the test condition: RBL one %.3f V, zero %.3f V, VREF %.3f..%.3f V"
-             % (one["rbl_v"], zero["rbl_v"], vref[0], vref[-1]))
-    lo, hi = min(passing), max(passing)
-    code = (lo + hi + 1) // 2 if (lo + hi) % 2 else (lo + hi) // 2
+    # 1. the code, at the test condition, nominal cells: as benches/margin.py picks it
+    code, lo, hi, _, _ = trim_pick.pick(margin.read, margin.vref_dc, fail)
     # 2. at the corner: a weak one (row 0), both MW directions; a zero among leaky cells
     ones = {}
     for mw_dir in (1, -1):
@@ -183,12 +174,19 @@ def main():
     print("vref_v = %.3f" % weak["vref_v"])
     print("sn_zero_v = %.3f" % zero["sn_v"])
     print("margin0_raw_mv = %.1f" % zero["margin_mv"])
-    print("decisions_ok = %d" % int(weak["one_ok"] > 0.5 and zero["one_ok"] > 0.5))
+    print("hold_weak1_mv = %.1f" % weak["hold_mv"])
+    print("hold_zero_mv = %.1f" % zero["hold_mv"])
+    for k in ("vref", "sae"):
+        print("q_%s_fc = %.2f" % (k, weak["q_%s_fc" % k]))
+        print("q_%s1_fc = %.3f" % (k, weak["q_%s1_fc" % k]))
+        print("q_%s_ratio = %.2f" % (k, weak["q_%s_fc" % k] / weak["q_%s1_fc" % k]))
+    dec_ok = int(weak["one_ok"] > 0.5 and zero["one_ok"] > 0.5)
+    print("decisions_ok = %d" % dec_ok)
     print("code = %d" % code)
     print("sn_v = %.3f" % weak["sn_v"])
     print("weak_margin1_mv = %.1f" % m1)
     print("margin0_mv = %.1f" % m0)
-    print("weak_ok = %d" % int(m1 > 0 and m0 > 0))
+    print("weak_ok = %d" % int(m1 > 0 and m0 > 0 and dec_ok))
 
 
 if __name__ == "__main__":

@@ -25,7 +25,8 @@
 * a systematic offset of 108 mV at tt and 89 mV at ss (RBL had to sit that far above VREF to
 * read a zero; notes/11). With them: -18..+16 mV over the five corners (sense bench, kick_mv);
 * W L = 0.42 um2 centres that spread. They add 2.8 fF to RBL while SAE is low (18.7 -> 21.4 fF
-* at tt, rbl_ff) and load SAE (below).
+* at tt, rbl_ff) and load SAE (below). With XC1 (below; RBL 39.4 fF at tt) kick_mv is -3.2 (tt)
+* and +2.8 mV (ss): both halves of the kick shrink with RBL's capacitance.
 * Input gate charge (per input, INN on an ideal 0.8 VDD, 50 mV input, dummies included):
 *   drawn from INN 1.4..3.1 fC in the first 0.3 ns after SAE (5.1 fC at tt without XD2), 5.9 (ss)
 *   .. 9.0 (ff) fC by the end of SAE high (10.3 fC at tt without XD2; full channel, S and DN/DP
@@ -35,6 +36,16 @@
 * SAE load per StrongARM: 11.5 (ss) .. 16.1 (ff) fC per edge, about 7..8 fF at the supply
 *   (5.4 fC at tt without the dummies): near 300 fF for the 40 columns of a half.
 * Output load: one sense_latch input each (bottom NMOS of a NAND stack, state-independent).
+* Input capacitor (review R11, notes/52). The pair keeps drawing channel charge from its gates
+*   after the decision (both drains and S end at 0): 7.6 fC from each input by the end of SAE
+*   high at tt, 9.2 at ff (drawn from INN, margin bench q_vref1_fc) with the real SAE edge. On 21 fF that pulled a zero's RBL 38 mV
+*   below VREF while SAE was high (margin bench, tt): the read rested on deciding first.
+*   XC1 doubles RBL's capacitance where a zero sits and where the pair pulls it: an NMOS gate on
+*   INP, channel and body on VSS, inverted above its threshold (about 0.4..0.6 V), so full oxide from
+*   VDD down to well under VREF (0.70..0.95 VDD) and little below its threshold, where a one
+*   has already been read. Sized for a zero's least distance above VREF while SAE is high
+*   (margin bench hold0_mv): 141.7 tt, 142.9 ss, 141.2 ff, 125.5 mV sf; 2.8 um2 of MOS gate
+*   is about 4x the density of the kit's MIM. Cost: a weak one's RBL falls half as fast (note 52).
 .subckt strongarm SAE INP INN OUTP OUTN VDD VSS
 * input pair: W L = 1.5 um2 for 4.7 mV pair sigma; W/L = 6 keeps gm/ID 8..15 (ss) at the weak tail's current
 XM1 DN INP S VSS sky130_fd_pr__nfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
@@ -56,4 +67,6 @@ XM10 DP SAE VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd
 * kick compensation, one on each input (symmetric loads; the INN one also halves VREF's kick in the first 0.3 ns)
 XD1 SAE INP SAE VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XD2 SAE INN SAE VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* input capacitor: 2.8 um2, about 23 fF in inversion on INP (RBL); halves RBL's swing under the pair's pull
+XC1 VSS INP VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1.4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 .ends strongarm

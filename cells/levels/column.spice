@@ -3,8 +3,9 @@
 * PMOS precharge, the StrongARM against VREF, its NAND output latch and the tri-state RD driver;
 * the write side is the data latch on WBL with its write driver.
 * RBL, WBL and Q are ports so that benches can probe and preload them.
-* Wire loads are the pre-layout estimate (a column 20 cells of about 2.5 um high, 50 um of
-* metal at about 0.15 fF/um with its neighbours) until the column is drawn and extracted.
+* Drawn by layout/column.py (3.84 um x 81.48 um); this file is its LVS reference and holds no
+* wire: the benches simulate the extraction (signoff lists `column` with its layout), whose
+* wire is RBL 8.71 fF and WBL 10.55 fF (signoff extract signoff/column.toml, 2026-12-23).
 .subckt column PRE_N SAE VREF RCS RD WD WCS RBL WBL Q
 + RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15 RWL16 RWL17 RWL18 RWL19
 + WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15 WWL16 WWL17 WWL18 WWL19
@@ -34,6 +35,4 @@ Xc16 WWL16 WBL RWL16 RBL VSS gc3t
 Xc17 WWL17 WBL RWL17 RBL VSS gc3t
 Xc18 WWL18 WBL RWL18 RBL VSS gc3t
 Xc19 WWL19 WBL RWL19 RBL VSS gc3t
-Crbl_wire RBL VSS 7.5f
-Cwbl_wire WBL VSS 7.5f
 .ends column

@@ -40,41 +40,53 @@ def dh(h):
             + ["nc_wcs%d_%s" % (i, h) for i in range(3, -1, -1)])
 
 
-def main():
-    root = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "..")
-    ports = ["CLK", "RST_N", "DIN9", "RD9", "WD9", "DOUT9"] + half("E") + half("O") + ["VDD", "VSS"]
-    lines = wrap(".subckt seq_cosim ", ports)
-    lines.append('.model seq_vl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/seq"] delay={tcq}')
-    lines.append(".model seq_adc adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p)")
-    lines.append(".model seq_dac dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=30p t_fall=30p"
-                 " input_load=1e-15)")
-    lines.append(".model seq_zero d_pulldown(load=1e-15)")
-    lines.append("aadc [CLK RST_N DIN9 RD9] [d_clk d_rst_n d_din9 d_rd9] seq_adc")
-    lines.append("azero d_zero seq_zero")
+def cosim(name, pre, bits, out_undef):
+    """One d_cosim instance of rtl/seq.sv with the data bits BITS brought out; the others' inputs
+    tied low and their outputs left open. PRE prefixes the models, OUT_UNDEF is an X's level."""
+    ports = (["CLK", "RST_N"] + ["DIN%d" % b for b in bits] + ["RD%d" % b for b in bits]
+             + ["WD%d" % b for b in bits] + ["DOUT%d" % b for b in bits] + half("E") + half("O") + ["VDD", "VSS"])
+    lines = wrap(".subckt %s " % name, ports)
+    lines.append('.model %s_vl d_cosim simulation="ivlng" sim_args=["./seq"] delay={tcq}' % pre)
+    lines.append(".model %s_adc adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p)" % pre)
+    lines.append(".model %s_dac dac_bridge(out_low=0 out_high={vdd} out_undef=%s t_rise=30p t_fall=30p"
+                 " input_load=1e-15)" % (pre, out_undef))
+    ain = ["CLK", "RST_N"] + ["DIN%d" % b for b in bits] + ["RD%d" % b for b in bits]
+    lines += wrap("aadc [", ain, 12)
+    lines[-1] += "]"
+    lines += wrap("+ [", ["d_" + x.lower() for x in ain], 12)
+    lines[-1] += "] %s_adc" % pre
+    if len(bits) < 10:
+        lines.append(".model %s_zero d_pulldown(load=1e-15)" % pre)
+        lines.append("azero d_zero %s_zero" % pre)
     # seq's ports: clk rst_n din[9:0] rd[9:0] | wd[9:0] dout[9:0] half E half O wsw_e[3:0] wsw_o[3:0]
-    ins = ["d_clk", "d_rst_n", "d_din9"] + ["d_zero"] * 9 + ["d_rd9"] + ["d_zero"] * 9
-    outs = (["d_wd9"] + ["nc_wd%d" % i for i in range(8, -1, -1)] + ["d_dout9"]
-            + ["nc_dout%d" % i for i in range(8, -1, -1)] + dh("e") + dh("o")
+    msb = range(9, -1, -1)
+    ins = (["d_clk", "d_rst_n"] + [("d_din%d" % b) if b in bits else "d_zero" for b in msb]
+           + [("d_rd%d" % b) if b in bits else "d_zero" for b in msb])
+    outs = ([("d_wd%d" if b in bits else "nc_wd%d") % b for b in msb]
+            + [("d_dout%d" if b in bits else "nc_dout%d") % b for b in msb] + dh("e") + dh("o")
             + ["d_wsw%d_e" % i for i in range(3, -1, -1)] + ["d_wsw%d_o" % i for i in range(3, -1, -1)])
     seq = wrap("aseq [", ins, 12)
     seq[-1] += "]"
     seq += ["+ [" + " ".join(outs[0:10])] + ["+ " + " ".join(outs[i:i + 10]) for i in range(10, len(outs), 10)]
-    seq[-1] += "] seq_vl"
+    seq[-1] += "] %s_vl" % pre
     lines += seq
-    pairs = [("d_wd9", "WD9"), ("d_dout9", "DOUT9")]
-    for h, H in (("e", "E"), ("o", "O")):
-        pairs += [("d_pre_n_" + h, "PRE_N_" + H), ("d_ren_" + h, "REN_" + H), ("d_sae_" + h, "SAE_" + H),
-                  ("d_wen_" + h, "WEN_" + H)]
-        pairs += [("d_rsel%d_%s" % (i, h), "RSEL%d_%s" % (i, H)) for i in range(20)]
-        pairs += [("d_wsel%d_%s" % (i, h), "WSEL%d_%s" % (i, H)) for i in range(20)]
-        pairs += [("d_rcs%d_%s" % (i, h), "RCS%d_%s" % (i, H)) for i in range(4)]
-        pairs += [("d_wsw%d_%s" % (i, h), "WSW%d_%s" % (i, H)) for i in range(4)]
+    pairs = [("d_wd%d" % b, "WD%d" % b) for b in bits] + [("d_dout%d" % b, "DOUT%d" % b) for b in bits]
+    for h in "EO":
+        pairs += [("d_" + p.lower(), p) for p in half(h)]
     for i in range(0, len(pairs), 10):
         grp = pairs[i:i + 10]
-        lines.append("adac%d [%s] [%s] seq_dac" % (i // 10, " ".join(a for a, _ in grp), " ".join(b for _, b in grp)))
-    lines.append(".ends seq_cosim")
+        lines.append("adac%d [%s] [%s] %s_dac" % (i // 10, " ".join(a for a, _ in grp),
+                                                 " ".join(b for _, b in grp), pre))
+    lines.append(".ends " + name)
+    return lines
+
+
+def main():
+    root = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "..")
+    text = (HDR + "\n".join(cosim("seq_cosim", "seq", [9], "{vdd/2}")) + "\n"
+            + HDR10 + "\n".join(cosim("seq_cosim10", "seq10", list(range(10)), "0")) + "\n")
     with open(os.path.join(root, "cells", "levels", "seq_cosim.spice"), "w") as f:
-        f.write(HDR + "\n".join(lines) + "\n" + "\n".join(ten()) + "\n")
+        f.write(text)
 
 
 HDR10 = """
@@ -86,48 +98,6 @@ HDR10 = """
 * Ports: CLK RST_N DIN0..9 RD0..9 -> WD0..9 DOUT0..9, then per half (E, O) as seq_cosim: PRE_N
 * REN SAE WEN RSEL0..19 WSEL0..19 RCS0..3 WSW0..3; VDD VSS (unused: the bridges' levels are {vdd}).
 """
-
-
-def ten():
-    bits = range(10)
-    ports = (["CLK", "RST_N"] + ["DIN%d" % b for b in bits] + ["RD%d" % b for b in bits]
-             + ["WD%d" % b for b in bits] + ["DOUT%d" % b for b in bits] + half("E") + half("O") + ["VDD", "VSS"])
-    lines = HDR10.strip("\n").split("\n")
-    lines += wrap(".subckt seq_cosim10 ", ports)
-    lines.append('.model seq10_vl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/seq"] delay={tcq}')
-    lines.append(".model seq10_adc adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p)")
-    lines.append(".model seq10_dac dac_bridge(out_low=0 out_high={vdd} out_undef=0 t_rise=30p t_fall=30p"
-                 " input_load=1e-15)")
-    ain = ["CLK", "RST_N"] + ["DIN%d" % b for b in bits] + ["RD%d" % b for b in bits]
-    lines += wrap("aadc [", ain, 12)
-    lines[-1] += "]"
-    din = ["d_clk", "d_rst_n"] + ["d_din%d" % b for b in bits] + ["d_rd%d" % b for b in bits]
-    lines += wrap("+ [", din, 12)
-    lines[-1] += "] seq10_adc"
-    # seq's ports: clk rst_n din[9:0] rd[9:0] | wd[9:0] dout[9:0] half E half O wsw_e[3:0] wsw_o[3:0]
-    ins = ["d_clk", "d_rst_n"] + ["d_din%d" % b for b in range(9, -1, -1)] + ["d_rd%d" % b for b in range(9, -1, -1)]
-    outs = (["d_wd%d" % b for b in range(9, -1, -1)] + ["d_dout%d" % b for b in range(9, -1, -1)]
-            + dh("e") + dh("o")
-            + ["d_wsw%d_e" % i for i in range(3, -1, -1)] + ["d_wsw%d_o" % i for i in range(3, -1, -1)])
-    seq = wrap("aseq [", ins, 12)
-    seq[-1] += "]"
-    seq += ["+ [" + " ".join(outs[0:10])] + ["+ " + " ".join(outs[i:i + 10]) for i in range(10, len(outs), 10)]
-    seq[-1] += "] seq10_vl"
-    lines += seq
-    pairs = [("d_wd%d" % b, "WD%d" % b) for b in bits] + [("d_dout%d" % b, "DOUT%d" % b) for b in bits]
-    for h, H in (("e", "E"), ("o", "O")):
-        pairs += [("d_pre_n_" + h, "PRE_N_" + H), ("d_ren_" + h, "REN_" + H), ("d_sae_" + h, "SAE_" + H),
-                  ("d_wen_" + h, "WEN_" + H)]
-        pairs += [("d_rsel%d_%s" % (i, h), "RSEL%d_%s" % (i, H)) for i in range(20)]
-        pairs += [("d_wsel%d_%s" % (i, h), "WSEL%d_%s" % (i, H)) for i in range(20)]
-        pairs += [("d_rcs%d_%s" % (i, h), "RCS%d_%s" % (i, H)) for i in range(4)]
-        pairs += [("d_wsw%d_%s" % (i, h), "WSW%d_%s" % (i, H)) for i in range(4)]
-    for i in range(0, len(pairs), 10):
-        grp = pairs[i:i + 10]
-        lines.append("adac%d [%s] [%s] seq10_dac" % (i // 10, " ".join(a for a, _ in grp),
-                                                    " ".join(b for _, b in grp)))
-    lines.append(".ends seq_cosim10")
-    return lines
 
 
 if __name__ == "__main__":

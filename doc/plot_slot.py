@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Draws docs/slot.png: one read-write slot of the macro bench's critical column (half E,
+"""Draws doc/slot.png: one read-write slot of the macro bench's critical column (half E,
 word 3) from the waveform that benches/macro.sp writes (macro_wave.txt in its run folder).
 Usage: plot_slot.py WAVE PNG [RUN-NAME]. The figure's title names the run that made it."""
 import sys

@@ -1,0 +1,231 @@
+poplar-line neighbour coupling: the middle of three drawn columns read between opposite bits
+* architecture.md, "Column layout" (column_x3) and review R19; second review, case 2. The read
+* of benches/retention.sp on column_x3, the three abutted drawn columns (the middle one
+* mirrored) whose extraction couples each RBL to its neighbours; benches/neighbour.py runs it.
+* The middle column stores BIT in cell 0, its two neighbours the opposite; all three read at once.
+* column_x3 shares WD, WCS and the wordlines between its columns, so one row holds one bit in
+* all three: cell 0's three levels are preloaded (.ic) from write runs of this deck (WONLY = 1,
+* all three columns written with one bit through the data latch, as retention.sp).
+* Schedule of a read run (WONLY = 0; ideal edges, except SAE):
+*   t = 0        cell 0 preloaded: the middle at its written level with WBL opposite, the
+*                neighbours at theirs with WBL equal; WBL opposite the middle's bit throughout,
+*                so cell 0 holds 10 cycles longer than in retention.sp (from 0, not edge 10)
+*   cycles 1..4  the data latches take the opposite of BIT and cells 1..19 are written with it
+*   read at 10 cycles + THOLD, as retention.sp: precharge off and RWL0 on at E4, SAE's buffer
+*   input at E5, RWL0 off at E6; the other half reads 4 cycles before and 4 cycles after.
+* A write run stops at 13 cycles: cell 0 written at edges 7..10 with BIT, WBL opposite at 11.
+* On VREF and SAE (review R10): 37 more columns' read paths on this half, 40 on the other
+* (cells/levels/sense_load.spice), each StrongARM its own instance, storing BIT as in
+* retention.sp; each half's SAE from ctl_buf over 28.8 fF of wire.
+* The output latches start opposite their expected bits (review R12).
+* Prints, read run (SAE's start is its 5 % crossing; "SAE high" from 10 % rising to 90 % falling):
+*   margin_mv  middle: VREF - RBL for a one, RBL - VREF for a zero, 20 ps before SAE's start;
+*              made negative when its Q is wrong
+*   hold_mv    middle: the least distance on BIT's side of VREF while SAE is high (review R11)
+*   one_ok     middle's Q = BIT; side_ok both neighbours' Q = not BIT
+*   rbl_v, rbl0_v, rbl2_v, vref_v, sn_v (middle cell 0) at SAE's start
+* Write run: snK_same_v (cell 0 of column K, WBL still at BIT) and snK_opp_v (WBL opposite).
+.param fclk=200e6
+.param tp={1/fclk}
+.param th={0.45*tp}
+.param thold=2u
+.param code=16
+.param bit=1
+.param wonly=0
+.param tr={10*tp+thold}
+.param vb={vdd*bit}
+.param vnb={vdd*(1-bit)}
+* WD in cycle 6: BIT in a write run, the opposite in a read run
+.param vw={wonly*vb+(1-wonly)*vnb}
+.csparam tr={tr}
+.csparam tp={tp}
+.csparam bit={bit}
+.csparam wonly={wonly}
+.csparam vdd_v={vdd}
+.include $ROOT/cells/levels/column.spice
+.include $ROOT/cells/levels/column_x3.spice
+.include $ROOT/cells/levels/sense_ref.spice
+.include $ROOT/cells/levels/sense_load.spice
+* the 37 other columns of column_x3's half
+.subckt sense_half37 PRE_N SAE VREF RWL WWL WBL VDD VSS
+Xo1 PRE_N SAE VREF RWL WWL WBL VDD VSS sense_col
+Xo2 PRE_N SAE VREF RWL WWL WBL VDD VSS sense_col
+Xo3 PRE_N SAE VREF RWL WWL WBL VDD VSS sense_col
+Xo4 PRE_N SAE VREF RWL WWL WBL VDD VSS sense_col
+Xo5 PRE_N SAE VREF RWL WWL WBL VDD VSS sense_col
+Xo6 PRE_N SAE VREF RWL WWL WBL VDD VSS sense_col
+Xo7 PRE_N SAE VREF RWL WWL WBL VDD VSS sense_col
+Xo8 PRE_N SAE VREF RWL WWL WBL VDD VSS sense_col
+Xo9 PRE_N SAE VREF RWL WWL WBL VDD VSS sense_col
+Xo10 PRE_N SAE VREF RWL WWL WBL VDD VSS sense_col
+Xo11 PRE_N SAE VREF RWL WWL WBL VDD VSS sense_col
+Xo12 PRE_N SAE VREF RWL WWL WBL VDD VSS sense_col
+Xo13 PRE_N SAE VREF RWL WWL WBL VDD VSS sense_col
+Xo14 PRE_N SAE VREF RWL WWL WBL VDD VSS sense_col
+Xo15 PRE_N SAE VREF RWL WWL WBL VDD VSS sense_col
+Xo16 PRE_N SAE VREF RWL WWL WBL VDD VSS sense_col
+Xo17 PRE_N SAE VREF RWL WWL WBL VDD VSS sense_col
+Xo18 PRE_N SAE VREF RWL WWL WBL VDD VSS sense_col
+Xo19 PRE_N SAE VREF RWL WWL WBL VDD VSS sense_col
+Xo20 PRE_N SAE VREF RWL WWL WBL VDD VSS sense_col
+Xo21 PRE_N SAE VREF RWL WWL WBL VDD VSS sense_col
+Xo22 PRE_N SAE VREF RWL WWL WBL VDD VSS sense_col
+Xo23 PRE_N SAE VREF RWL WWL WBL VDD VSS sense_col
+Xo24 PRE_N SAE VREF RWL WWL WBL VDD VSS sense_col
+Xo25 PRE_N SAE VREF RWL WWL WBL VDD VSS sense_col
+Xo26 PRE_N SAE VREF RWL WWL WBL VDD VSS sense_col
+Xo27 PRE_N SAE VREF RWL WWL WBL VDD VSS sense_col
+Xo28 PRE_N SAE VREF RWL WWL WBL VDD VSS sense_col
+Xo29 PRE_N SAE VREF RWL WWL WBL VDD VSS sense_col
+Xo30 PRE_N SAE VREF RWL WWL WBL VDD VSS sense_col
+Xo31 PRE_N SAE VREF RWL WWL WBL VDD VSS sense_col
+Xo32 PRE_N SAE VREF RWL WWL WBL VDD VSS sense_col
+Xo33 PRE_N SAE VREF RWL WWL WBL VDD VSS sense_col
+Xo34 PRE_N SAE VREF RWL WWL WBL VDD VSS sense_col
+Xo35 PRE_N SAE VREF RWL WWL WBL VDD VSS sense_col
+Xo36 PRE_N SAE VREF RWL WWL WBL VDD VSS sense_col
+Xo37 PRE_N SAE VREF RWL WWL WBL VDD VSS sense_col
+.ends sense_half37
+VDD VDD 0 {vdd}
+Vt0 T0 0 {vdd*(code-2*floor(code/2))}
+Vt1 T1 0 {vdd*(floor(code/2)-2*floor(code/4))}
+Vt2 T2 0 {vdd*(floor(code/4)-2*floor(code/8))}
+Vt3 T3 0 {vdd*(floor(code/8)-2*floor(code/16))}
+Vt4 T4 0 {vdd*floor(code/16)}
+Ib VDD IBIAS 10u
+Xref T0 T1 T2 T3 T4 IBIAS VREF VDD 0 sense_ref
+* VREF feed to each half, as the macro
+Rvref_e VREF VREF_E 150
+Cvref_e VREF_E 0 12f
+Rvref_o VREF VREF_O 150
+Cvref_o VREF_O 0 12f
+* data: WD takes VW during cycle 6 only
+Vwd WD 0 pwl(0 {vnb} {6*tp} {vnb} {6*tp+50p} {vw} {7*tp} {vw} {7*tp+50p} {vnb})
+Vwcs WCS 0 pwl(0 0 {tp} 0 {tp+30p} {vdd} {tp+th} {vdd} {tp+th+30p} 0
++ {6*tp} 0 {6*tp+30p} {vdd} {6*tp+th} {vdd} {6*tp+th+30p} 0
++ {11*tp} 0 {11*tp+30p} {vdd} {11*tp+th} {vdd} {11*tp+th+30p} 0)
+* the load columns' write bitline: BIT while their cell 0 is written, the opposite before and after
+Vwblx WBLX 0 pwl(0 {vnb} {6*tp+th} {vnb} {6*tp+th+50p} {vb} {11*tp+th} {vb} {11*tp+th+50p} {vnb})
+Vwwlo WWLO 0 pwl(0 0 {2*tp} 0 {2*tp+50p} {vdd} {5*tp} {vdd} {5*tp+50p} 0)
+* cell 0: column_x3's only in a write run; the load columns' in both
+Vwwl0 WWL0 0 pwl(0 0 {7*tp} 0 {7*tp+50p} {vdd*wonly} {10*tp} {vdd*wonly} {10*tp+50p} 0)
+Vwwl0l WWL0L 0 pwl(0 0 {7*tp} 0 {7*tp+50p} {vdd} {10*tp} {vdd} {10*tp+50p} 0)
+* this half
+Vrwl0 RWL0 0 pwl(0 0 {tr} 0 {tr+50p} {vdd} {tr+2*tp} {vdd} {tr+2*tp+50p} 0)
+Vpre PRE_N 0 pwl(0 0 {tr} 0 {tr+50p} {vdd} {tr+2*tp} {vdd} {tr+2*tp+50p} 0)
+Vsae SAE_IN 0 pwl(0 0 {tr+tp} 0 {tr+tp+30p} {vdd} {tr+2*tp} {vdd} {tr+2*tp+30p} 0)
+Xbsae SAE_IN SAE_E VDD 0 ctl_buf
+Csae_e SAE_E 0 28.8f
+Vrcs RCS 0 0
+Vrwlo RWLO 0 0
+Crd RD 0 30f
+Xnb PRE_N SAE_E VREF_E RCS RD WD WCS RBL_0 WBL_0 Q_0 RBL_1 WBL_1 Q_1 RBL_2 WBL_2 Q_2
++ RWL0 RWLO RWLO RWLO RWLO RWLO RWLO RWLO RWLO RWLO RWLO RWLO RWLO RWLO RWLO RWLO RWLO RWLO RWLO RWLO
++ WWL0 WWLO WWLO WWLO WWLO WWLO WWLO WWLO WWLO WWLO WWLO WWLO WWLO WWLO WWLO WWLO WWLO WWLO WWLO WWLO
++ VDD 0 column_x3
+Xle PRE_N SAE_E VREF_E RWL0 WWL0L WBLX VDD 0 sense_half37
+* the other half: reads 4 cycles before and 4 cycles after this half
+Vrwlo0 RWL0_O 0 pwl(0 0 {tr-4*tp} 0 {tr-4*tp+50p} {vdd} {tr-2*tp} {vdd} {tr-2*tp+50p} 0
++ {tr+4*tp} 0 {tr+4*tp+50p} {vdd} {tr+6*tp} {vdd} {tr+6*tp+50p} 0)
+Vpreo PRE_N_O 0 pwl(0 0 {tr-4*tp} 0 {tr-4*tp+50p} {vdd} {tr-2*tp} {vdd} {tr-2*tp+50p} 0
++ {tr+4*tp} 0 {tr+4*tp+50p} {vdd} {tr+6*tp} {vdd} {tr+6*tp+50p} 0)
+Vsaeo SAE_IN_O 0 pwl(0 0 {tr-3*tp} 0 {tr-3*tp+30p} {vdd} {tr-2*tp} {vdd} {tr-2*tp+30p} 0
++ {tr+5*tp} 0 {tr+5*tp+30p} {vdd} {tr+6*tp} {vdd} {tr+6*tp+30p} 0)
+Xbsaeo SAE_IN_O SAE_O VDD 0 ctl_buf
+Csae_o SAE_O 0 28.8f
+Xlo PRE_N_O SAE_O VREF_O RWL0_O WWL0L WBLX VDD 0 sense_half40
+* defined start of every latch: the three output latches opposite their bits, WBL at the
+* opposite of BIT in a read run (0 in a write run), the load columns' latches at 0
+.ic v(Q_1)={vnb} v(Q_0)={vb} v(Q_2)={vb}
+.ic v(WBL_0)={vnb*(1-wonly)} v(WBL_1)={vnb*(1-wonly)} v(WBL_2)={vnb*(1-wonly)}
+.ic v(xle.xo1.q)=0 v(xle.xo2.q)=0 v(xle.xo3.q)=0 v(xle.xo4.q)=0 v(xle.xo5.q)=0 v(xle.xo6.q)=0
+.ic v(xle.xo7.q)=0 v(xle.xo8.q)=0 v(xle.xo9.q)=0 v(xle.xo10.q)=0 v(xle.xo11.q)=0 v(xle.xo12.q)=0
+.ic v(xle.xo13.q)=0 v(xle.xo14.q)=0 v(xle.xo15.q)=0 v(xle.xo16.q)=0 v(xle.xo17.q)=0 v(xle.xo18.q)=0
+.ic v(xle.xo19.q)=0 v(xle.xo20.q)=0 v(xle.xo21.q)=0 v(xle.xo22.q)=0 v(xle.xo23.q)=0 v(xle.xo24.q)=0
+.ic v(xle.xo25.q)=0 v(xle.xo26.q)=0 v(xle.xo27.q)=0 v(xle.xo28.q)=0 v(xle.xo29.q)=0 v(xle.xo30.q)=0
+.ic v(xle.xo31.q)=0 v(xle.xo32.q)=0 v(xle.xo33.q)=0 v(xle.xo34.q)=0 v(xle.xo35.q)=0 v(xle.xo36.q)=0
+.ic v(xle.xo37.q)=0
+.ic v(xlo.xh.xo1.q)=0 v(xlo.xh.xo2.q)=0 v(xlo.xh.xo3.q)=0 v(xlo.xh.xo4.q)=0 v(xlo.xh.xo5.q)=0
+.ic v(xlo.xh.xo6.q)=0 v(xlo.xh.xo7.q)=0 v(xlo.xh.xo8.q)=0 v(xlo.xh.xo9.q)=0 v(xlo.xh.xo10.q)=0
+.ic v(xlo.xh.xo11.q)=0 v(xlo.xh.xo12.q)=0 v(xlo.xh.xo13.q)=0 v(xlo.xh.xo14.q)=0 v(xlo.xh.xo15.q)=0
+.ic v(xlo.xh.xo16.q)=0 v(xlo.xh.xo17.q)=0 v(xlo.xh.xo18.q)=0 v(xlo.xh.xo19.q)=0 v(xlo.xh.xo20.q)=0
+.ic v(xlo.xh.xo21.q)=0 v(xlo.xh.xo22.q)=0 v(xlo.xh.xo23.q)=0 v(xlo.xh.xo24.q)=0 v(xlo.xh.xo25.q)=0
+.ic v(xlo.xh.xo26.q)=0 v(xlo.xh.xo27.q)=0 v(xlo.xh.xo28.q)=0 v(xlo.xh.xo29.q)=0 v(xlo.xh.xo30.q)=0
+.ic v(xlo.xh.xo31.q)=0 v(xlo.xh.xo32.q)=0 v(xlo.xh.xo33.q)=0 v(xlo.xh.xo34.q)=0 v(xlo.xh.xo35.q)=0
+.ic v(xlo.xh.xo36.q)=0 v(xlo.xh.xo37.q)=0 v(xlo.xh.xo38.q)=0 v(xlo.xh.xo39.q)=0 v(xlo.xo40.q)=0
+* cell 0 preload of a read run (benches/neighbour.py writes this line)
+*PRELOAD
+.control
+set num_threads=1
+if wonly gt 0.5
+  save v(xnb.xk0.xc0.sn) v(xnb.xk1.xc0.sn) v(xnb.xk2.xc0.sn) v(WBL_1)
+  let tstop = 13*tp
+  tran 100p $&tstop
+  let t_same = 10.9*tp
+  let t_opp = 12.9*tp
+  meas tran sn0_same_v find v(xnb.xk0.xc0.sn) at=$&t_same
+  meas tran sn1_same_v find v(xnb.xk1.xc0.sn) at=$&t_same
+  meas tran sn2_same_v find v(xnb.xk2.xc0.sn) at=$&t_same
+  meas tran sn0_opp_v find v(xnb.xk0.xc0.sn) at=$&t_opp
+  meas tran sn1_opp_v find v(xnb.xk1.xc0.sn) at=$&t_opp
+  meas tran sn2_opp_v find v(xnb.xk2.xc0.sn) at=$&t_opp
+  meas tran wbl_same_v find v(WBL_1) at=$&t_same
+  meas tran wbl_opp_v find v(WBL_1) at=$&t_opp
+  echo "sn0_same_v = $&sn0_same_v"
+  echo "sn1_same_v = $&sn1_same_v"
+  echo "sn2_same_v = $&sn2_same_v"
+  echo "sn0_opp_v = $&sn0_opp_v"
+  echo "sn1_opp_v = $&sn1_opp_v"
+  echo "sn2_opp_v = $&sn2_opp_v"
+  echo "wbl_same_v = $&wbl_same_v"
+  echo "wbl_opp_v = $&wbl_opp_v"
+else
+  save v(RBL_0) v(RBL_1) v(RBL_2) v(VREF_E) v(Q_0) v(Q_1) v(Q_2) v(SAE_E) v(xnb.xk1.xc0.sn)
+  let tstop = tr + 6.5*tp
+  tran 100p $&tstop
+  let v05 = 0.05*vdd_v
+  let v10 = 0.1*vdd_v
+  let v90 = 0.9*vdd_v
+  let tlo = tr + 0.5*tp
+  meas tran t_sae0 when v(SAE_E)=$&v05 rise=1 from=$&tlo
+  meas tran t_on when v(SAE_E)=$&v10 rise=1 from=$&tlo
+  meas tran t_off when v(SAE_E)=$&v90 fall=1 from=$&tlo
+* the bitlines and VREF at sense-enable, before the StrongARMs' own edge kick (note 11)
+  let tsae = t_sae0 - 20p
+  meas tran rbl_v find v(RBL_1) at=$&tsae
+  meas tran rbl0_v find v(RBL_0) at=$&tsae
+  meas tran rbl2_v find v(RBL_2) at=$&tsae
+  meas tran vref_v find v(VREF_E) at=$&tsae
+  meas tran sn_v find v(xnb.xk1.xc0.sn) at=$&tsae
+  meas tran q_v find v(Q_1) at=$&t_off
+  meas tran q0_v find v(Q_0) at=$&t_off
+  meas tran q2_v find v(Q_2) at=$&t_off
+  let dist = v(RBL_1) - v(VREF_E)
+  meas tran d_min min dist from=$&t_on to=$&t_off
+  meas tran d_max max dist from=$&t_on to=$&t_off
+  if bit gt 0.5
+    let margin = (vref_v - rbl_v) * 1000
+    let hold = -d_max * 1000
+    let ok = q_v gt vdd_v/2
+    let side = (q0_v lt vdd_v/2) and (q2_v lt vdd_v/2)
+  else
+    let margin = (rbl_v - vref_v) * 1000
+    let hold = d_min * 1000
+    let ok = q_v lt vdd_v/2
+    let side = (q0_v gt vdd_v/2) and (q2_v gt vdd_v/2)
+  end
+  if ok lt 0.5
+    let margin = -abs(margin)
+  end
+  echo "rbl_v = $&rbl_v"
+  echo "rbl0_v = $&rbl0_v"
+  echo "rbl2_v = $&rbl2_v"
+  echo "vref_v = $&vref_v"
+  echo "sn_v = $&sn_v"
+  echo "margin_mv = $&margin"
+  echo "hold_mv = $&hold"
+  echo "one_ok = $&ok"
+  echo "side_ok = $&side"
+end
+.endc
+.end

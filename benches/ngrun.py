@@ -1,0 +1,106 @@
+#!/usr/bin/env python3
+"""ngspice runs for the command benches: include inlining, the sign-off header, one run.
+
+A command bench (margin, weak_cell, power, macro) writes its own decks in $SIGNOFF_DIR from
+$SIGNOFF_HEADER (models, corner, seed) and $SIGNOFF_NETLIST (the listed cells, extracted ones
+first), runs ngspice in batch there and reads the "name = number" lines it printed.
+"""
+import os
+import re
+import subprocess
+import sys
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+NUMBER = re.compile(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+|nan|inf)\s*$")
+
+
+def fail(bench, msg):
+    print("%s: %s" % (bench, msg))
+    sys.exit(1)
+
+
+def run_dir():
+    return os.environ.get("SIGNOFF_DIR", ".")
+
+
+def drawn(name):
+    """True when $SIGNOFF_NETLIST holds subcircuit NAME: a drawn block's extraction."""
+    path = os.environ.get("SIGNOFF_NETLIST")
+    if not path:
+        return False
+    with open(path) as f:
+        return re.search(r"(?im)^\.subckt\s+%s\s" % re.escape(name), f.read()) is not None
+
+
+def inline(text):
+    """Replace `.include $ROOT/...` lines by the files' text (signoff does this for decks). A level
+    whose every subcircuit the netlist already holds (a drawn block's extraction) is left out, so
+    that the deck simulates the extraction and defines each subcircuit once."""
+    out = []
+    for line in text.splitlines():
+        m = re.match(r"\s*\.include\s+\$ROOT/(\S+)", line, re.I)
+        if m:
+            with open(os.path.join(ROOT, m.group(1))) as f:
+                body = f.read()
+            names = re.findall(r"(?im)^\.subckt\s+(\S+)", body)
+            if names and all(drawn(n) for n in names):
+                out.append("* %s: drawn; its extraction is in the sign-off netlist" % m.group(1))
+            else:
+                out.append(inline(body))
+        else:
+            out.append(line)
+    return "\n".join(out)
+
+
+def extracted_probes(deck):
+    """Storage-node paths through the drawn column: its flat extraction names the schematic's
+    xcR.sn as xcR_sn (`signoff help drawn`). Unchanged when the column is a schematic."""
+    if not drawn("column"):
+        return deck
+    return re.sub(r"(?i)(\.xc\d+)\.sn\b", r"\1_sn", deck)
+
+
+def header(vdd=None, temp=None):
+    """$SIGNOFF_HEADER, optionally at another supply and temperature, then $SIGNOFF_NETLIST."""
+    with open(os.environ["SIGNOFF_HEADER"]) as f:
+        h = f.read()
+    if vdd is not None:
+        h = re.sub(r"^\.param vdd=.*$", ".param vdd=%g" % vdd, h, flags=re.M)
+        h = re.sub(r"^\.temp .*$", ".temp %g" % temp, h, flags=re.M)
+    return h + "\n.include " + os.environ["SIGNOFF_NETLIST"] + "\n"
+
+
+def compile_seq(bench):
+    """rtl/seq.sv of this tree compiled into the run folder (review R14); returns the file's
+    path relative to the run folder, for d_cosim's sim_args (ngspice lowers a path's case)."""
+    d = run_dir()
+    r = subprocess.run(["iverilog", "-g2012", "-o", os.path.join(d, "seq"),
+                        os.path.join(ROOT, "rtl", "seq.sv")], capture_output=True, text=True)
+    if r.returncode != 0:
+        fail(bench, "iverilog failed on rtl/seq.sv:\n" + r.stdout + r.stderr)
+    return "./seq"
+
+
+def run(bench, deck, tag, timeout=3600):
+    """Writes TAG.sp in the run folder (storage-node paths named as the drawn column's extraction
+    names them, when the netlist holds it), runs ngspice on it, keeps TAG.log; returns the printed
+    figures. Exits 1 on an ngspice error or a time-out."""
+    d = run_dir()
+    path = os.path.join(d, tag + ".sp")
+    with open(path, "w") as f:
+        f.write(extracted_probes(deck))
+    try:
+        r = subprocess.run(["ngspice", "-b", path], cwd=d, capture_output=True, text=True,
+                           timeout=timeout)
+    except subprocess.TimeoutExpired:
+        fail(bench, "ngspice timed out after %d s on %s" % (timeout, tag))
+    with open(os.path.join(d, tag + ".log"), "w") as f:
+        f.write(r.stdout + r.stderr)
+    if r.returncode != 0 or re.search(r"(?m)^\s*Error|fatal", r.stdout + r.stderr):
+        fail(bench, "ngspice failed on %s (see %s.log)" % (tag, tag))
+    vals = {}
+    for line in r.stdout.splitlines():
+        m = NUMBER.match(line)
+        if m:
+            vals[m.group(1)] = float(m.group(2))
+    return vals

@@ -1,0 +1,41 @@
+#!/usr/bin/env python3
+"""Trim code pick of the column benches: the centre of the pass window at the test condition.
+
+Shared by benches/margin.py and benches/weak_cell.py, so that both read at the code the test
+would pick. At the test condition (this corner's process at 1.80 V and 25 C) the column reads a
+stored one and a stored zero after one line of hold at the middle code, and a DC run of the
+sense reference gives VREF for all 32 codes. The pass window is every code whose VREF lies
+between the one's and the zero's RBL at SAE; the code is its centre (TRIM is static: one code
+per die, picked at test).
+"""
+TEST_VDD = 1.8
+TEST_TEMP = 25
+MID = 16
+
+
+def window(rbl_one, rbl_zero, vref):
+    """Codes whose VREF lies strictly between the two RBL levels: (lo, hi), or None."""
+    passing = [c for c in range(len(vref)) if rbl_one < vref[c] < rbl_zero]
+    if not passing:
+        return None
+    return min(passing), max(passing)
+
+
+def centre(lo, hi):
+    """Centre of the window; an even width rounds up."""
+    return (lo + hi + 1) // 2
+
+
+def pick(read, vref_dc, fail):
+    """read(bit, code, vdd, temp, tag) and vref_dc(vdd, temp) run the benches; fail(msg) stops.
+    Returns code, lo, hi and the two test reads."""
+    one = read(1, MID, TEST_VDD, TEST_TEMP, "test")
+    zero = read(0, MID, TEST_VDD, TEST_TEMP, "test")
+    vref = vref_dc(TEST_VDD, TEST_TEMP)
+    w = window(one["rbl_v"], zero["rbl_v"], vref)
+    if w is None:
+        print("window_lo = -1\nwindow_hi = -1")
+        fail("no code passes at the test condition: RBL one %.3f V, zero %.3f V, VREF %.3f..%.3f V"
+             % (one["rbl_v"], zero["rbl_v"], vref[0], vref[-1]))
+    lo, hi = w
+    return centre(lo, hi), lo, hi, one, zero

@@ -1,0 +1,64 @@
+* sense_load: the other columns' read paths on VREF and SAE (review R10).
+* Every StrongARM a separate instance (m= reaches only some kit devices, note 02).
+* sense_col is one column's read path as the macro has it: precharge, StrongARM on its own
+* floating RBL, output latch, and one gain cell (row 0) on RBL; the other 19 cells and the
+* wire are RBL's capacitor. Its cell shares RWL, WWL and WBL with the bench's column, so every
+* column stores and reads the bit the bench reads (all ones or all zeros, as note 33's patterns).
+* sense_half39: the 39 other columns of the bench column's half (same PRE_N, RWL, SAE).
+* sense_half40: the 40 columns of the other half (its own PRE_N, RWL, SAE, 4 cycles apart).
+* Probes: xNAME.xoK.rbl, xNAME.xoK.q (K = 1..40).
+.subckt sense_col PRE_N SAE VREF RWL WWL WBL VDD VSS
+Xpre PRE_N RBL VDD rbl_precharge
+Xsa SAE RBL VREF OUTP OUTN VDD VSS strongarm
+Xol OUTP OUTN Q VDD VSS sense_latch
+Xc WWL WBL RWL RBL VSS gc3t
+* 19 idle cells, 0.292 fF each (power.py), and 7.5 fF of wire (column.spice)
+Crbl RBL VSS 13.05f
+.ends sense_col
+
+.subckt sense_half39 PRE_N SAE VREF RWL WWL WBL VDD VSS
+Xo1 PRE_N SAE VREF RWL WWL WBL VDD VSS sense_col
+Xo2 PRE_N SAE VREF RWL WWL WBL VDD VSS sense_col
+Xo3 PRE_N SAE VREF RWL WWL WBL VDD VSS sense_col
+Xo4 PRE_N SAE VREF RWL WWL WBL VDD VSS sense_col
+Xo5 PRE_N SAE VREF RWL WWL WBL VDD VSS sense_col
+Xo6 PRE_N SAE VREF RWL WWL WBL VDD VSS sense_col
+Xo7 PRE_N SAE VREF RWL WWL WBL VDD VSS sense_col
+Xo8 PRE_N SAE VREF RWL WWL WBL VDD VSS sense_col
+Xo9 PRE_N SAE VREF RWL WWL WBL VDD VSS sense_col
+Xo10 PRE_N SAE VREF RWL WWL WBL VDD VSS sense_col
+Xo11 PRE_N SAE VREF RWL WWL WBL VDD VSS sense_col
+Xo12 PRE_N SAE VREF RWL WWL WBL VDD VSS sense_col
+Xo13 PRE_N SAE VREF RWL WWL WBL VDD VSS sense_col
+Xo14 PRE_N SAE VREF RWL WWL WBL VDD VSS sense_col
+Xo15 PRE_N SAE VREF RWL WWL WBL VDD VSS sense_col
+Xo16 PRE_N SAE VREF RWL WWL WBL VDD VSS sense_col
+Xo17 PRE_N SAE VREF RWL WWL WBL VDD VSS sense_col
+Xo18 PRE_N SAE VREF RWL WWL WBL VDD VSS sense_col
+Xo19 PRE_N SAE VREF RWL WWL WBL VDD VSS sense_col
+Xo20 PRE_N SAE VREF RWL WWL WBL VDD VSS sense_col
+Xo21 PRE_N SAE VREF RWL WWL WBL VDD VSS sense_col
+Xo22 PRE_N SAE VREF RWL WWL WBL VDD VSS sense_col
+Xo23 PRE_N SAE VREF RWL WWL WBL VDD VSS sense_col
+Xo24 PRE_N SAE VREF RWL WWL WBL VDD VSS sense_col
+Xo25 PRE_N SAE VREF RWL WWL WBL VDD VSS sense_col
+Xo26 PRE_N SAE VREF RWL WWL WBL VDD VSS sense_col
+Xo27 PRE_N SAE VREF RWL WWL WBL VDD VSS sense_col
+Xo28 PRE_N SAE VREF RWL WWL WBL VDD VSS sense_col
+Xo29 PRE_N SAE VREF RWL WWL WBL VDD VSS sense_col
+Xo30 PRE_N SAE VREF RWL WWL WBL VDD VSS sense_col
+Xo31 PRE_N SAE VREF RWL WWL WBL VDD VSS sense_col
+Xo32 PRE_N SAE VREF RWL WWL WBL VDD VSS sense_col
+Xo33 PRE_N SAE VREF RWL WWL WBL VDD VSS sense_col
+Xo34 PRE_N SAE VREF RWL WWL WBL VDD VSS sense_col
+Xo35 PRE_N SAE VREF RWL WWL WBL VDD VSS sense_col
+Xo36 PRE_N SAE VREF RWL WWL WBL VDD VSS sense_col
+Xo37 PRE_N SAE VREF RWL WWL WBL VDD VSS sense_col
+Xo38 PRE_N SAE VREF RWL WWL WBL VDD VSS sense_col
+Xo39 PRE_N SAE VREF RWL WWL WBL VDD VSS sense_col
+.ends sense_half39
+
+.subckt sense_half40 PRE_N SAE VREF RWL WWL WBL VDD VSS
+Xh PRE_N SAE VREF RWL WWL WBL VDD VSS sense_half39
+Xo40 PRE_N SAE VREF RWL WWL WBL VDD VSS sense_col
+.ends sense_half40
