@@ -33,8 +33,8 @@ macro: layout
 test: layout
 	$(PY) tables/devices.py
 	$(PY) tests/macro_post_test.py
-	signoff run -j $(JOBS) signoff/column.toml
-	signoff run -j $(JOBS) $(CONFIG)
+	rc=0; signoff run -j $(JOBS) $(CONFIG) || rc=1; \
+	signoff run -j 5 signoff/column.toml || rc=1; exit $$rc
 
 # each block's shortest bench at signoff/crossings.toml's corners, two at a time; writes doc/crossings.md
 crossings:

@@ -134,6 +134,11 @@ def read_cells(bit, code, cells, fix_text, tag):
     body = re.sub(r"^(Xc(\d+)\s+\S+\s+\S+\s+\S+\s+\S+\s+\S+)\s+gc3t\s*$", swap, body, flags=re.M)
     if sorted(done) != sorted(cells):
         fail("column: cell rows %s not found as gc3t instances" % sorted(set(cells) - set(done)))
+    # the weak cells need the schematic column; it gets the drawn column's wire from its
+    # extraction (signoff extract signoff/column.toml column: RBL 8.71 fF, WBL 10.55 fF)
+    body, n = re.subn(r"(?m)^\.ends column\s*$", "Crbl_wire RBL VSS 8.71f\nCwbl_wire WBL VSS 10.55f\n.ends column", body)
+    if n != 1:
+        fail("column: no single .ends column to add the extracted wire to")
     deck = title + "\n" + ngrun.header() + fix_text + "\n" + body + "\n"
     v = ngrun.run("weak_cell", deck, "weak%d_%s" % (bit, tag))
     for k in margin.READ_KEYS:

@@ -13,7 +13,7 @@ specification's five corners are judged by `signoff run signoff/poplar-line.toml
 | ff_rchigh | ff | 1.98 V | 85 C | high |
 | ss_rclow | ss | 1.62 V | -20 C | low |
 
-ss_cold and ss_rclow differ in res and cap alone: wbl_latch, wl_driver, sense, offset, cell, retention printed the same figures at both; ref_ac moved.
+ss_cold and ss_rclow differ in res and cap alone: wbl_latch, wl_driver, sense, offset, cell printed the same figures at both; ref_ac, retention moved.
 
 Each bench runs once, on nominal devices: offset_mv is the StrongARM's systematic offset alone
 (its row, sense_offset, is a sigma over 100 mismatch samples at typical), so offset has no bound
@@ -23,7 +23,7 @@ here.
 
 | bound | figure | limit | ss_cold | ff_lowv | ff_rchigh | ss_rclow |
 |---|---|---|---|---|---|---|
-| reference_pm | ref_ac.pm_deg | at least 55 degrees | 83.5058 degrees, met | -999 degrees, missed | -999 degrees, missed | 83.5512 degrees, met |
+| reference_pm | ref_ac.pm_deg | at least 55 degrees | 83.5058 degrees, met | 83.3368 degrees, met | 83.3633 degrees, met | 83.5512 degrees, met |
 | tap_err | ref_ac.tap_err_mv | at most 5 mV | 4.0393 mV, met | 2.81605 mV, met | 1.77334 mV, met | 4.03931 mV, met |
 | retention | retention.one_ok | at least 1 pass | 1 pass, met | 1 pass, met | 1 pass, met | 1 pass, met |
 | wbl_latch_write | wbl_latch.write_ns | at most 1.2 ns | 0.440726 ns, met | 0.317503 ns, met | 0.249998 ns, met | 0.440726 ns, met |
@@ -69,7 +69,7 @@ here.
 
 | figure | ss_cold | ff_lowv | ff_rchigh | ss_rclow |
 |---|---|---|---|---|
-| pm_deg | 83.506 | -999 | -999 | 83.551 |
+| pm_deg | 83.506 | 83.337 | 83.363 | 83.551 |
 | ugb_mhz | 0.19501 | 0.15216 | 0.15724 | 0.19502 |
 | tap_err_mv | 4.0393 | 2.8161 | 1.7733 | 4.0393 |
 | ref_uw | 17.038 | 18.427 | 21.12 | 19.492 |
@@ -88,10 +88,9 @@ here.
 | figure | ss_cold | ff_lowv | ff_rchigh | ss_rclow |
 |---|---|---|---|---|
 | one_ok | 1 | 1 | 1 | 1 |
-| margin_mv | 1331 | 1330.2 | 1619.1 | 1331 |
-| hold_mv | 1099.5 | 1079.5 | 1238.8 | 1099.5 |
+| margin_mv | 1331 | 1330 | 1619 | 1331 |
+| hold_mv | 1029.1 | 1008.7 | 1145.5 | 1029.1 |
 
 ## Failures
 
-- ff_lowv: ref_ladder, ref_ota (reference_pm) missed: -999 degrees (at least 55) at ff_lowv; the bench's log: build/crossings/ff_lowv/spec/ref_ac/ff_lowv/run.log
-- ff_rchigh: ref_ladder, ref_ota (reference_pm) missed: -999 degrees (at least 55) at ff_rchigh; the bench's log: build/crossings/ff_rchigh/spec/ref_ac/ff_rchigh/run.log
+None: every bench ran and every bound was met at every crossing.
