@@ -23,11 +23,13 @@ levels:
 
 # the drawn column (layout/column.py, gdstk); build/ is not committed
 layout:
+	$(PY) -c 'import gdstk, numpy' 2>/dev/null || $(PY) -m pip install -q gdstk numpy
 	mkdir -p build/gds
 	$(PY) layout/column.py build/gds/column.gds
 
 macro: layout
 	signoff sim $(CONFIG) macro --corner tt
+	$(PY) -c 'import matplotlib' 2>/dev/null || $(PY) -m pip install -q matplotlib
 	$(PY) doc/plot_slot.py build/signoff/poplar-line.sim.macro/spec/macro/tt/macro_wave.txt doc/slot.png
 
 test: layout

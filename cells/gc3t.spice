@@ -23,7 +23,8 @@ XMW SN WWL WBL VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps
 *   RBL's fall in 5 ns is steep in its threshold: 1.26 um gives 1.5x the current of 0.84 um and
 *   7.75 mV threshold sigma (size factor 1.53), 25 mV at the worst of 1600 against 35 mV at
 *   0.84/0.35. With MW 1.0/0.15 and a 0.84/0.35 MS the worst cell read its one at fs by only 2 mV
-*   (weak_cell bench); with this MS by 734 mV. The long channel gains at the slow corners (note 20:
+*   (weak_cell bench); with this MS by 734 mV (before XC1 doubled RBL's capacitance; 248 mV at
+*   fs with it, 218 mV after the 30 mV offset allowance). The long channel gains at the slow corners (note 20:
 *   0.84/0.35 gives 1.4x the current of 0.84/0.15 at fs; at tt it is 0.8x, as
 *   tables/out/gmid_nfet_01v8.txt at tt, W = 2 um, also has L = 0.15 ahead near this VGS).
 *   Its gate (about 3.7 fF at 8.4 fF/um2) is most of C_SN and dilutes MW's larger feedthrough.
@@ -31,7 +32,7 @@ XMW SN WWL WBL VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps
 *   inside the zero's margin (margin bench: 287 mV at sf, 350 mV at ff).
 XMS X SN VSS VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.35 ad=0.2646 as=0.3654 pd=1.68 ps=3.1
 * MR: minimum (0.42/0.15): its gate swings to full VDD, so it is never the limit of the stack: at
-*   its worst-of-1600 shift (55.4 mV sigma, 179 mV) the worst cell reads with 734 mV at fs, and a
+*   its worst-of-1600 shift (55.4 mV sigma, 179 mV) the worst cell reads with 734 mV at fs (before XC1), and a
 *   0.84/0.15 MR (24.3 mV sigma) gave 726 mV, no better, at twice the RWL gate load. A small
 *   drain keeps RBL's 20 drains at about 5.6 fF; its off current with VDD across it (under 20 pA
 *   at ff 85 C) is negligible against RBL.

@@ -35,18 +35,21 @@ whose run misses its budget says so and stands in ``signoff/pending``.
      - the write latch closed on the edge that changes WD
      - high
      - WCS = WSEL AND CLK from a falling-edge select: the latch closes half a cycle before WD moves
-     - rtl bench at 45 and 55 % duty: 0 failures; ``wbl_latch`` bench: hold_ok 1 at every corner;
-       macro latch_errors 0 against the pattern's pixels (see R16)
+     - ``rtl`` (command bench, no corners; rows ``sequencer_bench`` and ``sequencer_reset``): 0
+       failures in 4800 pixels at 45 and 55 % duty, 0 unknown outputs after reset, no write
+       wordline before the first collected row; ``wbl_latch``: write 0.25 (ff) .. 0.44 ns (ss),
+       row ``wbl_latch_write`` (1.2 ns); macro latch_errors 0 against the pattern's pixels (R16)
    * - R4
      - forty sense inputs kick VREF at once
      - high
      - VREF decap 12 pF (note 33); every StrongARM a separate instance (R10)
-     - see R17
+     - see R17; start-up bench (row ``startup_vref``): VREF within 0.4..2.1 mV of its code 20 us
+       after VDD ramps (the 12 pF decap charges at about 0.1 V/us, note 70)
    * - R5
      - trim re-centred per corner
      - high
      - the code is picked at the test condition (the corner's process, 1.80 V, 25 C) and held
-     - margin bench: the code and window edges it prints (see R15 and R23 for the window)
+     - margin bench: code 16 at every corner, window 0..31 (the whole range: R15, R23)
    * - R6
      - the sense window hung on the clock's duty
      - medium
@@ -89,23 +92,30 @@ whose run misses its budget says so and stands in ``signoff/pending``.
        kit devices, note 02)
      - high
      - every StrongARM a separate instance in the macro, margin, retention and weak_cell benches
-     - the benches print the charge per sense drawn from VREF and SAE
+     - margin at tt, ss, ff (schematic column, helper runs of 2026-12-23): the half's charge from
+       VREF and SAE per sense 39.9..40.0 times one column's (293 fC and 286 fC at tt reading
+       ones); SAE 10-90 % 334..654 ps; macro: 40 StrongARM instances a half. Note 02 restated:
+       m= on a block reached only a kit device type that another line called with m=
    * - R11
      - a zero was read by winning a race against its falling RBL
      - high
-     - see the line's run
-     - margin bench prints hold0_mv and hold1_mv; project rows ``hold0`` and ``hold1`` > 0
+     - XC1 in the StrongARM, an NMOS gate of 2/1.4 on INP (RBL): RBL 21 -> 39 fF, so the pair's
+       pull after the decision halves (note 52); precharge 2.52 ns at ss of 24 ns
+     - margin bench prints hold0_mv and hold1_mv, rows ``hold0`` and ``hold1`` (> 0.1 mV):
+       hold0 was -37.7 mV at tt without XC1 (80 loads); with it 125.5..144.5 mV at the five
+       corners (sf, fs on the extraction), hold1 above 890 mV
    * - R12
      - a dead sense latch passed every read of a zero
      - high
      - the output latch starts opposite the expected bit in every column bench
-     - margin_mv negative and weak_ok 0 on a wrong decision
+     - margin_mv negative and weak_ok 0 on a wrong decision; decisions_ok 1 at every corner run.
+       No planted fault for it yet (a dead StrongARM tail, suggested by the review's test)
    * - R13
      - nine of the ten bits were never judged
      - high
      - project rows ``read_errors`` and ``write_errors`` (= 0) on the power bench, all ten bits of
        all 80 columns
-     - ``power`` at every corner
+     - ``power`` at tt (its rows' corner): 0 of 400 read and 0 of 360 written bits wrong
    * - R14
      - the macro bench simulated whatever build/rtl/seq held
      - medium
@@ -123,7 +133,9 @@ whose run misses its budget says so and stands in ``signoff/pending``.
      - weak_cell takes 30 mV (three times the 10 mV limit); rd_setup_ns per checked edge,
        negative when late; the data latch judged against the pattern's pixel; latch_slack_ns a
        project row
-     - macro rows ``rd_setup``, ``latch_write``, ``latch_slack``
+     - macro rows ``rd_setup``, ``latch_write``, ``latch_slack``; ``tests/macro_post_test.py``
+       (in ``make test``) feeds the figures synthetic waveforms: an RD9 0.3 ns late gives
+       rd_setup_ns -0.3, a WBL holding the previous pixel gives latch_errors > 0
    * - R17
      - VREF error 2 to 3 times its budget, read at SAE's 10 % point with a fifth of the load
      - high
@@ -139,7 +151,10 @@ whose run misses its budget says so and stands in ``signoff/pending``.
      - mirrored columns would put two RBLs side by side
      - high
      - RBL in the middle track (WBL, RBL, VSS); column_x3 drawn
-     - neighbour bench on column_x3 (pending ``neighbour_coupling`` until it runs)
+     - column_x3 extracted: RBL to RBL 0.262 fF (VSS side), 0.089 fF (WBL side); ``neighbour``
+       bench on its extraction, row ``neighbour`` (>= 120 mV): a zero between two ones and a one
+       between two zeros, 273.2 (ss) .. 337.6 mV (ff), about 13 mV lost to the neighbours at tt;
+       the macro's columns 36..39 carry the same coupling
    * - R20
      - a CI budget of 60 minutes could not hold ten macro runs
      - low
@@ -149,7 +164,8 @@ whose run misses its budget says so and stands in ``signoff/pending``.
      - the area budgets contradicted each other
      - medium
      - a column of at most 320 um2, the pitch following the cell
-     - signoff's column.area_um2; README's macro estimate
+     - signoff's column.area_um2: 312.9 um2 at a 3.84 um pitch; README's macro estimate about
+       35,000 um2 against 33,000: a miss, pending ``macro_area``
    * - R22
      - a planted fault inside the drawn column reaches no simulation
      - medium
@@ -160,3 +176,22 @@ whose run misses its budget says so and stands in ``signoff/pending``.
      - high
      - the trim procedure on the model (not built)
      - pending ``trim_procedure``
+   * - crossings
+     - corners outside the five (ss cold, ff at 1.62 V and 85 C, passives against devices)
+     - medium
+     - ref_ac's loop-phase check at 100 Hz rejected a sound loop at ff with the 12 pF decap: the
+       break inductor raised to 1 GH and the sweep from 1 Hz (note 73)
+     - ``make crossings`` (doc/crossings.md, generated): every bound met at the four crossings;
+       ref_ac at ff 83.4 degrees after the fix
+   * - start-up
+     - nothing holds a wordline off before the first clock edge; VREF is slow to settle
+     - medium
+     - RST_N low for 20 us with CLK running (datasheet, not written yet)
+     - ``startup`` at every corner: rows ``startup_vref`` (<= 5 mV) and ``startup_wwl`` (= 0)
+   * - planted faults
+     - a check that nothing can fail
+     - medium
+     - a keeper as strong as its driver (caught by ``wbl_latch_write``), a write wordline before
+       the first row (caught by ``sequencer_reset``), an RBL via left out of the layout (caught by
+       LVS in ``signoff/column.toml``); the model's fault comes with the model (R22)
+     - the faults check of both ``signoff run``

@@ -36,27 +36,16 @@ Nothing that switches differently is merged: every column is its own instance.
 """
 import os
 
-ROOT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "..")
+from wires import C_PER_UM, R_PER_UM, ROOT, loads
 
-# Pre-layout wire estimate, as macro.py: column pitch 4.8 um, about 1 ohm/um of strapped
-# wordline, about 0.15 fF/um with neighbours. A half is 40 columns, 192 um wide.
+# The pre-layout pitch this level keeps (4.8 um, the first landing's wire estimate): its control
+# lines' wire is still the estimate across a 192 um half, and its 80 columns are the schematic
+# column, which since the drawing holds no bitline wire (signoff/pending, power).
+# cells/levels/wires.py has the drawn pitch and the extraction's per-column wire (macro.py).
 PITCH_UM = 4.8
-R_PER_UM = 1.0
-C_PER_UM = 0.15e-15
 ROWS = 6                 # half-local rows 0..5 accessed in 4 pre-roll + 40 cycles
 RBL_IDLE_F = 14 * 0.292e-15
 WBL_IDLE_F = 14 * 0.738e-15
-
-
-def loads():
-    vals = {}
-    with open(os.path.join(ROOT, "tables", "out", "loads.txt")) as f:
-        for line in f:
-            if line.startswith("#") or not line.strip():
-                continue
-            name, val = line.split()[:2]
-            vals[name] = float(val)
-    return vals
 
 
 def wrap(first, items, n=12):

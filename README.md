@@ -31,67 +31,97 @@ co-simulate it with the transistors through ngspice's d_cosim and Icarus.
 
 ## Results
 
-All figures are on the schematic with estimated wire loads: the column is not drawn yet, so
-nothing is extracted. The table is filled from `build/signoff/poplar-line/report.json` of the run
-named under it. Only `SIGNOFF PASS`, the last line of `signoff run`, is signed off; this tree ends
-`SIGNOFF OPEN` because the items in `signoff/pending` are still open.
+The column is drawn (`layout/column.py`, below) and every bench that holds a column simulates its
+extraction (capacitance only); each figure below is marked **extracted** or **schematic** (a
+block not drawn, or a bench that needs the schematic: weak_cell's shifted cells). Figures are
+from the clean-clone CI run of 2026-12-23 (`.ci/run`, which calls `make test`:
+`signoff run signoff/poplar-line.toml` and `signoff run signoff/column.toml`), read from
+`build/signoff/poplar-line/report.json` and `build/signoff/column/report.json`, unless a line
+names another run. Only `SIGNOFF PASS`, the last line of `signoff run`, is signed off; this
+tree ends `SIGNOFF OPEN` while the items in `signoff/pending` are open.
 
-Binding rows of the specification (limits in `signoff/poplar-line.limits.toml`), worst corner
-first; each figure names its run. Runs on 2026-12-22/23 of this tree's benches:
-`signoff sim signoff/poplar-line.toml macro --at fclk=200e6` (all five corners, 27 min a run on
-a loaded 8-core machine, about 15 min alone), the `signoff run` whose logs were read for margin,
-offset, ref_ac and retention, and `benches/weak_cell.py` at every corner through `signoff sim`.
+The clean-clone CI run of 2026-12-23 (below) ended `SIGNOFF OPEN` for poplar-line (spec 21 of 26
+items passed, the rest in `signoff/pending`; faults 2 of 2) and `SIGNOFF FAIL` for the column
+(DRC, LVS, extraction and its fault passed; column_margin judged on the schematic, see
+`signoff/pending`). The figures per row are in that run's report.json; a table of them is not
+yet written here.
 
-| row | limit | result (schematic) | run |
-|---|---|---|---|
-| line_delay: bit errors, 200 MHz, 45 % high phase | = 0 | 0 of 320 at tt, ss, ff, fs, sf | macro |
-| read_margin: the smaller side, after one line of hold, trimmed | >= 120 mV | 282 (ss), 284 (fs), 287 (sf), 312 (tt), 350 (ff) mV | margin |
-| sense_offset: sigma, 100 fixed seeds, tt | <= 10 mV | 5.44 mV | offset |
-| retention: one after 2 us, ff 85 C | = 1 | 1 (margin 1615 mV) | retention |
-| reference_pm: follower with 80 inputs, both trim ends | >= 55 deg | 73.3 (fs) .. 74.2 (sf) deg | ref_ac |
-| power: 200 MHz, random data, tt | <= 2.4 mW | open: the sequencer's routed estimate needs its flow (pending) | power |
-| model_margin | <= 20 mV | open: the Python model is not built (pending) | - |
+The column: 3.84 um x 81.48 um = 312.9 um2 (budget 320 um2), DRC clean in the kit's KLayout deck
+and in Magic, LVS matched (105 devices, 52 ports; column_x3 315 devices), extracted RBL wire
+8.71 fF and WBL 10.55 fF (`signoff run signoff/column.toml`). Its RBL meets its neighbours'
+RBL at 0.262 fF (VSS side) and 0.089 fF (WBL side), against the 5.7 fF that an RBL on an edge
+track would have had (review R19).
 
-The project's own rows (docs/review.md): latch_write 0.17..0.36 ns (<= 1.2), rd_setup
-3.57..3.78 ns (>= 1), weak_cell met at ss, fs, sf and ff in the runs of note 51 (worst of 1600 with 3 sigma of
-sense offset; tt was not run there), vref_err 27.9..42.1 mV against 15 mV: a miss, pending (note 33). Stretch: line_delay at
-250 MHz is run by `signoff run` at every corner and gates nothing.
+![column_x3](doc/column.png)
 
-Not yet true of these figures: the macro and column benches carry 8 of the 40 StrongARMs a half
-on VREF and SAE (note 02); the sequencer's outputs are delayed by the architecture's 0.95 ns at
-every corner, not by a routed clock-to-out; nothing is extracted.
+`doc/column.png`: column_x3 (three columns, the middle one mirrored), a quarter turn, drawn from
+build/gds/column.gds by `layout/plot.py` after `make layout`.
 
-![read-write slot](docs/slot.png)
+Macro area estimate, against 33,000 um2 (half the flip-flop line buffer's placed area): 80
+drawn columns 25,030 um2; 80 wordline drivers and 8 WCS drivers about 2,200 um2 (8 devices each at
+the 1.5 um row pitch, not drawn); control buffers about 200 um2; the reference about 4,100 um2
+(the 12 pF decap 1,536 um2 of gate, the OTA's 45/7 mirror and 15/5 pair about 800 um2 of gate,
+141 res_high_po units and the 134-device trim tree); the sequencer about 3,500 um2 (Yosys: 84
+flip-flops and 16 gates, at about 28 um2 a flip-flop with its mux in sky130_fd_sc_hd and 70 %
+placement density; no flow yet). In all about 35,000 um2: about 6 % over, an estimate that
+stands in `signoff/pending` (macro_area) until the drivers, reference and sequencer are placed;
+the decap is the largest single item after the columns.
 
-`docs/slot.png`: one read-write slot of the critical column (half E, word 3, column 39) at tt,
-drawn by `docs/plot_slot.py` from the macro run named in its title.
+![read-write slot](doc/slot.png)
+
+`doc/slot.png`: one read-write slot of the critical column (half E, word 3, column 39) at tt,
+drawn by `doc/plot_slot.py` from the macro run named in its title.
 
 ## Set-up and use
 
 The project needs the tools on this machine: ngspice 45 (with XSPICE d_cosim and its `ivlng`
-library), Icarus Verilog, the sky130A kit under `$PDK_ROOT`, Python 3 with NumPy, and `signoff`,
-the sign-off command that judges every row (its last line is the verdict; only SIGNOFF PASS is
-signed off).
+library), Icarus Verilog, Magic, Netgen and KLayout, the sky130A kit under `$PDK_ROOT`, Python 3
+(NumPy and gdstk, which the Makefile installs from PyPI if missing), and `signoff`, the sign-off
+command that judges every row: its last line is the verdict, and only SIGNOFF PASS is signed off.
 
-    make          # the macro bench at typical (tt, 1.80 V, 25 C, 200 MHz) and docs/slot.png
-    make test     # the tests: device tables and corner check, rtl bench, then `signoff run`
+    make          # the layout, the macro bench at typical (tt, 1.80 V, 25 C, 200 and 250 MHz), doc/slot.png
+    make test     # the tests: device tables, the macro figures' own test, layout, both sign-off runs
 
-`.ci/run` installs what the tests import and calls `make test`, then prints `signoff/pending`.
-On a clean clone with an empty HOME it took 3487 s (58 min) on 8 cores on 2026-12-23 and ended
-`SIGNOFF OPEN` (exit 0); the ten macro runs (five corners at 200 and 250 MHz, 15 to 36 min each
-when eight run at once) set that time.
+`.ci/run` installs what the tests use and calls `make test`, then prints `signoff/pending`.
 While designing, one bench at one corner: `signoff sim signoff/poplar-line.toml BENCH --corner tt`.
+`make levels` regenerates the generated levels in `cells/levels/`; `make crossings` runs the
+blocks' shortest benches at four corners outside the specification's five and writes
+`doc/crossings.md` (outside CI).
+
+### CI time
+
+The clean-clone `.ci/run` of 2026-12-23 took 144.5 min on 8 cores (JOBS = 7): over the 75
+minutes the project holds CI to and over the landing's 120. The ten macro runs took 41 min each
+at 200 MHz and 41 min at 250 MHz side by side; the column benches (margin, weak_cell and
+neighbour at five corners, 16 to 24 min each) and the column configuration's own margin run
+after them. The macro bench alone at tt: 38.3 min (extracted column).
+
+The macro bench sets it (note 41). Its profile, first 40 of 327 cycles at tt with the full load:
+6779 time points (1211 rejected), 244 s of transient of which 186 s evaluate devices, plus about
+3 minutes per run expanding the kit's device subcircuits before the transient. One run at tt,
+alone but for the other benches of the session: 41.3 min before the column was drawn (schematic,
+40 StrongARMs a half), 38.3 min with the extracted column (`signoff sim signoff/poplar-line.toml
+macro --corner tt --at fclk=200e6`, 2026-12-23). The first landing's bench, with 8 StrongARMs a
+half, took 38 min at tt. Looser step control was measured against the tight run on the
+schematic netlist at every corner (200 MHz, the same decks): `xtrtol=7` with device bypass ran in
+21 min but let VREF drift (vref_err 51.3 against 12.3 mV at tt: bypass, note 41); `xtrtol=7`
+alone moved vref_err by -9 % (tt) and -14 % (ss); `xtrtol=3` by -2 % (tt), +7 % (ss) and -12 %
+(ff), latch_write and rd_setup within 3 %. A looser setting is kept only where every figure
+stays within 10 % of the tight run at every corner, so none is kept. A macro run holds 2.7 GB, so
+`signoff run` takes 7 runs side by side (`make test`, JOBS = 7) on this 23 GB machine: 8 macro runs
+and the session's other benches had runs killed once for memory.
 
 ## Layout of the tree
 
 | folder | what |
 |---|---|
 | `cells/` | one block a file, hand-written ngspice subcircuits with the reason for each size |
-| `cells/levels/` | the levels above the blocks: column, sense_ref, macro (generated by `macro.py`), seq_cosim (generated by `seq_cosim.py`) |
+| `cells/levels/` | the levels above the blocks: column and column_x3 (the drawn cells' LVS references), sense_ref, sense_load (the other columns' read paths on VREF and SAE), macro and power (generated by `macro.py` and `power.py` from `wires.py`), seq_cosim (generated by `seq_cosim.py`) |
 | `rtl/` | `seq.sv` (the sequencer, synthesisable) and `macro_beh.sv` (behavioural array for the rtl bench) |
-| `benches/` | the benches the sign-off runs (decks, command scripts, post scripts) |
+| `layout/` | `column.py` (gdstk: the column and column_x3), `plot.py` (doc/column.png) |
+| `benches/` | the benches the sign-off runs (decks and command scripts; `ngrun.py` holds what the command benches share, `trim_pick.py` the code pick) |
 | `tables/` | device sweeps from the kit: gm/ID, current density, gain, Cgg, fT, FO4 delay, each corner's skew (R1), gate loads; output in `tables/out/` |
-| `tests/cases/` | the macro bench's seeded pattern and its generator |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `docs/` | review table (`review.md`), plots |
+| `tests/` | `cases/`: the macro bench's seeded pattern and its generator; `faults/`: the planted faults (patches); `macro_post_test.py`: the macro figures on synthetic waveforms |
+| `signoff/` | the two sign-off configurations (`poplar-line.toml`, `column.toml`), their locked limits, `crossings.toml` (outside CI) and the pending list |
+| `doc/` | the review table (`design_review.rst`), `crossings.md` (generated), plots |
 | `notes/` | design failures met on the way, with cause and fix |
