@@ -6,7 +6,8 @@
 SHELL := /bin/bash
 CONFIG := signoff/poplar-line.toml
 PY ?= python3
-# runs side by side: a macro run holds 2.7 GB (the kit's model cards), so 7 fit in 23 GB (note 41)
+# runs side by side: a macro run holds 2.7 GB (the kit's model cards), so 7 fit in 23 GB beside
+# the column configuration's one margin run at a time (note 41)
 JOBS ?= 7
 
 .PHONY: all levels tables layout macro test signoff crossings pending clean
@@ -35,8 +36,9 @@ macro: layout
 test: layout
 	$(PY) tables/devices.py
 	$(PY) tests/macro_post_test.py
-	rc=0; signoff run -j $(JOBS) $(CONFIG) || rc=1; \
-	signoff run -j 5 signoff/column.toml || rc=1; exit $$rc
+	rc=0; signoff run -j 1 signoff/column.toml > build/column_run.log 2>&1 & col=$$!; \
+	signoff run -j $(JOBS) $(CONFIG) || rc=1; \
+	wait $$col || rc=1; cat build/column_run.log; exit $$rc
 
 # each block's shortest bench at signoff/crossings.toml's corners, two at a time; writes doc/crossings.md
 crossings:

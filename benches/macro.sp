@@ -21,6 +21,10 @@ poplar-line macro bench: exact one-line delay on transistors
 .csparam fclk={fclk}
 * KLU: about 15 % faster than the default solver on this netlist (no .noise here)
 .option klu
+* the truncation-error tolerance that XSPICE lowers to 1 for the whole circuit, set back to
+* ngspice's own default of 7: 0.6 of the time points; against the run at 1, every figure within
+* 7.4 % at the five corners at 200 and 250 MHz, bit and latch errors equal (note 41)
+.option xtrtol=7
 .include $ROOT/cells/levels/seq_cosim.spice
 .include $ROOT/cells/levels/column.spice
 .include $ROOT/cells/levels/sense_ref.spice

@@ -5,8 +5,8 @@ $SIGNOFF_DIR and prints them (benches/macro.py calls it after the run).
   bit_errors     DOUT9 bits, sampled 0.8 period after each of the 320 checked edges, that differ
                  from bit 9 of the pixel of one line earlier (tests/cases/macro_pattern.txt)
   bits_checked   how many were compared (320: every pixel of lines 1 and 2)
-  vref_err_mv    largest |VREF - its value before the first sense| just before any SAE rise
-                 (the last point with SAE under 1 % of VDD), both halves: what earlier kicks left
+  vref_err_mv    largest |VREF - its value before the first sense| 0.2 ns before any SAE rise's
+                 10 % point (SAE still under 1 % of VDD there), both halves: what earlier kicks left
   latch_write_ns longest WD9-to-WBL time (50 % to 50 %) of the critical columns' data latches
                  over every write that changed the latch (budget 1.2 ns)
   latch_slack_ns shortest time from WBL reaching 90 % of its new level to WCS falling
@@ -84,8 +84,10 @@ def main():
     print("bit_errors = %d" % errors)
     print("bits_checked = %d" % checked)
 
-    # VREF just before each SAE edge against its value before the first sense (review R17):
-    # what the earlier senses of both halves left, read before this sense's own edge couples in
+    # VREF just before each SAE edge against its value before the first sense (review R17): what
+    # the earlier senses of both halves left. Read 0.2 ns before SAE's 10 % point, interpolated:
+    # SAE's buffer starts to move about 0.1 ns before that point, and VREF_E follows it at once
+    # through the 40 inputs (note 33), so a sample nearer the edge holds this sense's own kick.
     err = 0.0
     n_sense = 0
     for h in "eo":
@@ -95,10 +97,9 @@ def main():
             fail("no SAE rise in half %s" % h)
         q = at(t, vref, rises[0] - 1.5 * tp)
         for x in rises:
-            quiet = np.where((t < x) & (sae < 0.01 * vdd))[0]
-            if len(quiet) == 0:
-                fail("SAE of half %s never low before its edge at %.3g s" % (h, x))
-            err = max(err, abs(vref[quiet[-1]] - q))
+            if abs(at(t, sae, x - 0.2e-9)) > 0.01 * vdd:
+                fail("SAE of half %s already moving 0.2 ns before its edge at %.4g s" % (h, x))
+            err = max(err, abs(at(t, vref, x - 0.2e-9) - q))
             n_sense += 1
     print("vref_err_mv = %.2f" % (err * 1e3))
     print("senses = %d" % n_sense)

@@ -29,6 +29,9 @@ import trim_pick  # noqa: E402
 
 ROOT = ngrun.ROOT
 HOLD_CYCLES = 152          # one line of hold: a cell written at c4 is read at c-4 of the next line
+# the blocks around the column: the sense reference, and the other columns' read paths
+# (cells/levels/sense_load.spice); schematics where the netlist does not list them (ngrun.fixtures)
+FIXTURES = ("ref_ladder", "ref_ota", "ctl_buf", "gc3t", "rbl_precharge", "strongarm")
 READ_KEYS = ("rbl_v", "vref_v", "sn_v", "margin_mv", "hold_mv", "one_ok", "sae_rise_ps",
              "q_vref_fc", "q_vref1_fc", "q_sae_fc", "q_sae1_fc")
 
@@ -50,7 +53,7 @@ def deck_body(bit, code):
 
 def read(bit, code, vdd=None, temp=None, tag=""):
     title, body = deck_body(bit, code)
-    deck = title + "\n" + ngrun.header(vdd, temp) + body + "\n"
+    deck = title + "\n" + ngrun.header(vdd, temp) + ngrun.fixtures(FIXTURES) + body + "\n"
     v = ngrun.run("margin", deck, "read%d_%s" % (bit, tag))
     for k in READ_KEYS:
         if k not in v:
@@ -67,7 +70,7 @@ def vref_dc(vdd, temp):
             loop.append("alter Vt%d dc = %g" % (i, vdd * ((c >> i) & 1)))
         loop.append("op")
         loop.append('echo "vref%d = $&v(VREF)"' % c)
-    deck = ("sense reference DC, all codes\n" + ngrun.header(vdd, temp)
+    deck = ("sense reference DC, all codes\n" + ngrun.header(vdd, temp) + ngrun.fixtures(FIXTURES)
             + ngrun.inline(".include $ROOT/cells/levels/sense_ref.spice") + "\n"
             + "VDD VDD 0 %g\nIb VDD IBIAS 10u\n%s\n" % (vdd, src)
             + "Xref T0 T1 T2 T3 T4 IBIAS VREF VDD 0 sense_ref\n"

@@ -52,6 +52,19 @@ def inline(text):
     return "\n".join(out)
 
 
+def fixtures(names):
+    """The schematics (cells/NAME.spice) of the blocks in NAMES that the sign-off netlist does
+    not hold: a bench's own surroundings of the block it judges (the sense reference and the
+    other columns' read paths around the drawn column in signoff/column.toml). Where the netlist
+    lists them (signoff/poplar-line.toml) nothing is added."""
+    out = []
+    for name in names:
+        if not drawn(name):
+            with open(os.path.join(ROOT, "cells", name + ".spice")) as f:
+                out.append("* fixture of the bench, from its schematic: cells/%s.spice\n%s" % (name, f.read()))
+    return "\n".join(out) + "\n"
+
+
 def extracted_probes(deck):
     """Storage-node paths through the drawn column: its flat extraction names the schematic's
     xcR.sn as xcR_sn (`signoff help drawn`). Unchanged when the column is a schematic."""
@@ -96,7 +109,7 @@ def run(bench, deck, tag, timeout=3600):
         fail(bench, "ngspice timed out after %d s on %s" % (timeout, tag))
     with open(os.path.join(d, tag + ".log"), "w") as f:
         f.write(r.stdout + r.stderr)
-    if r.returncode != 0 or re.search(r"(?m)^\s*Error|fatal", r.stdout + r.stderr):
+    if r.returncode != 0 or re.search(r"(?m)^\s*Error|fatal|IC on non-existent node", r.stdout + r.stderr):
         fail(bench, "ngspice failed on %s (see %s.log)" % (tag, tag))
     vals = {}
     for line in r.stdout.splitlines():

@@ -38,6 +38,11 @@ poplar-line column read after a hold: retention bench (and the margin bench's re
 .include $ROOT/cells/levels/column.spice
 .include $ROOT/cells/levels/sense_ref.spice
 .include $ROOT/cells/levels/sense_load.spice
+* time step (note 42): the hold is quiet, so the transient may step up to 2 ns there; from 5 cycles
+* before the read to the end this source's corners put a breakpoint every 50 ps, which holds the
+* read window's steps to 50 ps (its figures then agree with a run stepped at 20 ps throughout)
+Vgrid GRID 0 pulse(0 1m {tr-5*tp} 50p 50p 50p 200p)
+Rgrid GRID 0 1meg
 VDD VDD 0 {vdd}
 Vt0 T0 0 {vdd*(code-2*floor(code/2))}
 Vt1 T1 0 {vdd*(floor(code/2)-2*floor(code/4))}
@@ -89,28 +94,13 @@ Vsaeo SAE_IN_O 0 pwl(0 0 {tr-3*tp} 0 {tr-3*tp+30p} {vdd} {tr-2*tp} {vdd} {tr-2*t
 Xbsaeo SAE_IN_O SAE_O VDD 0 ctl_buf
 Csae_o SAE_O 0 28.8f
 Xlo PRE_N_O SAE_O VREF_O RWL0_O WWL0 WBLX VDD 0 sense_half40
-* defined start of every latch: this column's output latch opposite BIT, the others at 0
+* defined start of the latches: this column's output latch opposite BIT, its data latch at 0
 .ic v(Q)={vnb} v(WBL)=0
-.ic v(xle.xo1.q)=0 v(xle.xo2.q)=0 v(xle.xo3.q)=0 v(xle.xo4.q)=0 v(xle.xo5.q)=0 v(xle.xo6.q)=0
-.ic v(xle.xo7.q)=0 v(xle.xo8.q)=0 v(xle.xo9.q)=0 v(xle.xo10.q)=0 v(xle.xo11.q)=0 v(xle.xo12.q)=0
-.ic v(xle.xo13.q)=0 v(xle.xo14.q)=0 v(xle.xo15.q)=0 v(xle.xo16.q)=0 v(xle.xo17.q)=0 v(xle.xo18.q)=0
-.ic v(xle.xo19.q)=0 v(xle.xo20.q)=0 v(xle.xo21.q)=0 v(xle.xo22.q)=0 v(xle.xo23.q)=0 v(xle.xo24.q)=0
-.ic v(xle.xo25.q)=0 v(xle.xo26.q)=0 v(xle.xo27.q)=0 v(xle.xo28.q)=0 v(xle.xo29.q)=0 v(xle.xo30.q)=0
-.ic v(xle.xo31.q)=0 v(xle.xo32.q)=0 v(xle.xo33.q)=0 v(xle.xo34.q)=0 v(xle.xo35.q)=0 v(xle.xo36.q)=0
-.ic v(xle.xo37.q)=0 v(xle.xo38.q)=0 v(xle.xo39.q)=0
-.ic v(xlo.xh.xo1.q)=0 v(xlo.xh.xo2.q)=0 v(xlo.xh.xo3.q)=0 v(xlo.xh.xo4.q)=0 v(xlo.xh.xo5.q)=0
-.ic v(xlo.xh.xo6.q)=0 v(xlo.xh.xo7.q)=0 v(xlo.xh.xo8.q)=0 v(xlo.xh.xo9.q)=0 v(xlo.xh.xo10.q)=0
-.ic v(xlo.xh.xo11.q)=0 v(xlo.xh.xo12.q)=0 v(xlo.xh.xo13.q)=0 v(xlo.xh.xo14.q)=0 v(xlo.xh.xo15.q)=0
-.ic v(xlo.xh.xo16.q)=0 v(xlo.xh.xo17.q)=0 v(xlo.xh.xo18.q)=0 v(xlo.xh.xo19.q)=0 v(xlo.xh.xo20.q)=0
-.ic v(xlo.xh.xo21.q)=0 v(xlo.xh.xo22.q)=0 v(xlo.xh.xo23.q)=0 v(xlo.xh.xo24.q)=0 v(xlo.xh.xo25.q)=0
-.ic v(xlo.xh.xo26.q)=0 v(xlo.xh.xo27.q)=0 v(xlo.xh.xo28.q)=0 v(xlo.xh.xo29.q)=0 v(xlo.xh.xo30.q)=0
-.ic v(xlo.xh.xo31.q)=0 v(xlo.xh.xo32.q)=0 v(xlo.xh.xo33.q)=0 v(xlo.xh.xo34.q)=0 v(xlo.xh.xo35.q)=0
-.ic v(xlo.xh.xo36.q)=0 v(xlo.xh.xo37.q)=0 v(xlo.xh.xo38.q)=0 v(xlo.xh.xo39.q)=0 v(xlo.xo40.q)=0
 .control
 set num_threads=1
 save v(RBL) v(VREF_D) v(Q) v(SAE_E) v(xcol.xc0.sn) i(Vmsae) i(Vmsae1) i(Vmvref) i(Vmvref1)
 let tstop = tr + 6.5*tp
-tran 100p $&tstop
+tran 100p $&tstop 0 2n
 let v05 = 0.05*vdd_v
 let v10 = 0.1*vdd_v
 let v50 = 0.5*vdd_v

@@ -139,9 +139,10 @@ whose run misses its budget says so and stands in ``signoff/pending``.
    * - R17
      - VREF error 2 to 3 times its budget, read at SAE's 10 % point with a fifth of the load
      - high
-     - decap 4 to 12 pF (note 33); read just before SAE's edge (the last point with SAE under
-       1 % of VDD) with all 80 StrongARMs
-     - macro row ``vref_err`` (<= 15 mV) at every corner
+     - decap 4 to 12 pF (note 33); read 0.2 ns before SAE's 10 % point, interpolated, with all
+       80 StrongARMs. A first cut read the last time point with SAE under 1 % of VDD, which
+       already held up to 5.4 mV of this sense's own kick (note 41)
+     - macro row ``vref_err`` (<= 15 mV) at every corner: see README, "Results"
    * - R18
      - CI took 58 minutes before the loads and the extraction
      - low

@@ -1,19 +1,22 @@
 * sense_load: the other columns' read paths on VREF and SAE (review R10).
 * Every StrongARM a separate instance (m= reaches only some kit devices, note 02).
 * sense_col is one column's read path as the macro has it: precharge, StrongARM on its own
-* floating RBL, output latch, and one gain cell (row 0) on RBL; the other 19 cells and the
-* wire are RBL's capacitor. Its cell shares RWL, WWL and WBL with the bench's column, so every
-* column stores and reads the bit the bench reads (all ones or all zeros, as note 33's patterns).
+* floating RBL, its outputs loaded by 1 fF each (a sense_latch input, as the macro's undrawn
+* columns; the latch itself draws nothing from VREF or SAE), and one gain cell (row 0) on RBL;
+* the other 19 cells and the drawn column's RBL wire are RBL's capacitor. Its cell shares RWL,
+* WWL and WBL with the bench's column, so every column stores and reads the bit the bench reads
+* (all ones or all zeros, as note 33's patterns).
 * sense_half39: the 39 other columns of the bench column's half (same PRE_N, RWL, SAE).
 * sense_half40: the 40 columns of the other half (its own PRE_N, RWL, SAE, 4 cycles apart).
-* Probes: xNAME.xoK.rbl, xNAME.xoK.q (K = 1..40).
+* Probes: xNAME.xoK.rbl (K = 1..40).
 .subckt sense_col PRE_N SAE VREF RWL WWL WBL VDD VSS
 Xpre PRE_N RBL VDD rbl_precharge
 Xsa SAE RBL VREF OUTP OUTN VDD VSS strongarm
-Xol OUTP OUTN Q VDD VSS sense_latch
+Colp OUTP VSS 1f
+Coln OUTN VSS 1f
 Xc WWL WBL RWL RBL VSS gc3t
-* 19 idle cells, 0.292 fF each (power.py), and 7.5 fF of wire (column.spice)
-Crbl RBL VSS 13.05f
+* 19 idle cells, 0.292 fF each (power.py), and 8.71 fF of wire (the drawn column's extraction)
+Crbl RBL VSS 14.26f
 .ends sense_col
 
 .subckt sense_half39 PRE_N SAE VREF RWL WWL WBL VDD VSS

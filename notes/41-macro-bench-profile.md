@@ -24,3 +24,30 @@ its terminal voltages move less than the tolerances, and VREF is a slow node who
 integrates the small currents that the bypassed follower and StrongARM inputs no longer update.
 Fix: no bypass. xtrtol=7 alone is judged against the run as landed at every corner (README,
 "CI time").
+
+## A second failure: vref_err read this sense's own edge
+The first cut read VREF at the last time point with SAE under 1 % of VDD. In the macro waveform
+(tt, the clean-clone CI run of 2026-12-23) SAE's buffer starts to move about 100 ps before SAE's
+10 % point: SAE is still at 0.3 mV 80 ps before it, but VREF_E is already 0.7 mV up, 10 mV up
+60 ps before, and the last sample under 1 % sat 63..70 ps before the 10 % point, up to 5.4 mV
+into this sense's own kick. How far in depended on where the step grid fell, which is why
+xtrtol moved the figure by up to 14 %. Fix: VREF interpolated 0.2 ns before SAE's 10 % point,
+where SAE has not moved (the bench fails if it has). The same CI waveforms then read 3.8 (ss)
+to 5.4 mV (ff) instead of 9.0 to 10.8 mV; the 15 mV limit is unchanged.
+
+## xtrtol=7, judged again with the interpolated read
+Each figure, tight run (the CI run's) against xtrtol=7, same decks (extracted column, 200 MHz):
+
+| corner | bit_errors | vref_err_mv | latch_write_ns | latch_slack_ns | rd_setup_ns |
+|---|---|---|---|---|---|
+| tt | 0 / 0 | 4.71 / 4.60 | 0.318 / 0.318 | 1.036 / 1.031 | 3.451 / 3.438 |
+| ss | 0 / 0 | 3.85 / 3.81 | 0.525 / 0.532 | 0.914 / 0.894 | 3.152 / 3.141 |
+| ff | 0 / 0 | 5.42 / 5.39 | 0.229 / 0.244 | 1.089 / 1.095 | 3.586 / 3.573 |
+| fs | 0 / 0 | 3.80 / 3.67 | 0.420 / 0.425 | 0.985 / 0.969 | 3.310 / 3.300 |
+| sf | 0 / 0 | 4.09 / 4.03 | 0.367 / 0.380 | 0.986 / 0.975 | 3.351 / 3.330 |
+
+Every figure within 6.6 % (latch_write at ff), bit errors equal. At 250 MHz, the same comparison
+at the five corners: within 7.4 % (latch_write at ff, 0.229 / 0.246 ns; latch_slack at ss 0.460 /
+0.439 ns), bit and latch errors equal. The bench keeps xtrtol=7 (the tolerance was 10 % of the
+tight figure, bit and latch errors equal). The runs at xtrtol=7 took
+about 20 minutes with five side by side, against 41 minutes for the tight runs in CI.
