@@ -3,6 +3,8 @@
 #   make test     what .ci/run calls: unit checks, the layout, then both sign-off configurations
 #   make levels   regenerates every generated level in cells/levels/ from its script
 #   make crossings  the blocks' shortest benches at the crossing corners (outside CI): doc/crossings.md
+#   make mismatch   the margin bench under the kit's mismatch, 20 fixed seeds at typical (outside
+#                   CI): doc/mismatch.md
 SHELL := /bin/bash
 CONFIG := signoff/poplar-line.toml
 PY ?= python3
@@ -10,7 +12,7 @@ PY ?= python3
 # the column configuration's one margin run at a time (note 41)
 JOBS ?= 7
 
-.PHONY: all levels tables layout macro test signoff crossings pending clean
+.PHONY: all levels tables layout macro test signoff crossings mismatch pending clean
 all: macro
 
 tables:
@@ -43,6 +45,13 @@ test: layout
 # each block's shortest bench at signoff/crossings.toml's corners, two at a time; writes doc/crossings.md
 crossings:
 	$(PY) benches/crossings.py
+
+# review item 13: every device of the column, the reference and the loads with the kit's
+# mismatch, seeds 1..20; each sample trims itself; doc/mismatch.py fails on a missing sample
+mismatch: layout
+	signoff sim $(CONFIG) margin --corner tt --samples 20 -j $(JOBS) --out build/mismatch \
+	  > build/mismatch.log 2>&1; cat build/mismatch.log
+	$(PY) doc/mismatch.py build/mismatch build/mismatch.log doc/mismatch.md
 
 pending:
 	@cat signoff/pending

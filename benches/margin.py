@@ -4,7 +4,8 @@
 architecture.md, bench "margin", with review findings R4, R5, R8, R10, R11 and R12:
   1. The code (benches/trim_pick.py): at the test condition (this corner's process at 1.80 V and
      25 C), the centre of the window of codes whose VREF lies between the RBL of a stored one and
-     of a stored zero after one line of hold (152 cycles) with WBL opposite.
+     of a stored zero after one line of hold (152 cycles) with WBL opposite; these two reads leave
+     out the load columns (note 43).
   2. At the corner's own supply and temperature, at that code, the same two reads of
      benches/retention.sp through the follower, with the other 79 StrongARMs on VREF as separate
      instances on their halves' SAE from ctl_buf (cells/levels/sense_load.spice), and the output
@@ -12,7 +13,8 @@ architecture.md, bench "margin", with review findings R4, R5, R8, R10, R11 and R
      margin0 = RBL(zero) - VREF at SAE's start, negative when the latch decides wrong;
      hold1 / hold0 = the least distance on the bit's side of VREF while SAE is high.
 Prints margin_mv (the smaller side), margin0_mv, margin1_mv, hold0_mv, hold1_mv, code,
-window_lo, window_hi, vref_err_mv (VREF at SAE's start against its DC value at the code), sn_v,
+window_lo, window_hi, vref_err_mv (VREF at SAE's start against the read's own operating point
+at the code), sn_v,
 decisions_ok, sae_rise_ps, and per read the charge drawn from VREF and SAE while SAE is high by
 the half's 40 StrongARMs and by this column's alone (q_vref_fc, q_vref1_fc, q_sae_fc, q_sae1_fc,
 suffix _one or _zero) with their ratios.
@@ -51,37 +53,57 @@ def deck_body(bit, code):
     return title, ngrun.inline(body)
 
 
-def read(bit, code, vdd=None, temp=None, tag=""):
+def dc_lines(vdd, code, table):
+    """Control lines before the transient: operating points of the read's own circuit, so that a
+    mismatch sample's VREF comes from the same draw as its reads. VREF at the read's code
+    (vref_op_v) and at the middle code (vref_mid_v); with TABLE at all 32 codes (vref_dcN); then
+    the code's bits back."""
+    bits = lambda c: ["alter Vt%d dc = %g" % (i, vdd * ((c >> i) & 1)) for i in range(5)]
+    out = ["op", 'echo "vref_op_v = $&v(VREF)"']
+    for c in (range(32) if table else [trim_pick.MID]):
+        out += bits(c) + ["op", 'echo "vref_dc%d = $&v(VREF)"' % c]
+    return "\n".join(out + bits(code))
+
+
+# the other columns' read paths (cells/levels/sense_load.spice) and the other half's SAE line
+LOAD_LINES = ("Xle", "Xbsaeo", "Csae_o", "Xlo")
+
+
+def read(bit, code, vdd=None, temp=None, tag="", table=False, light=False):
+    """One read of benches/retention.sp. Returns its figures, with "vref_mid_v" and, with TABLE,
+    "vref_dc" (VREF of the same circuit for all 32 codes, operating points before the
+    transient). LIGHT leaves out the 79 load columns: for the code pick, which reads RBL at
+    SAE's start, before the loads act (trim_pick)."""
     title, body = deck_body(bit, code)
+    v_dd = vdd if vdd is not None else float(os.environ["SIGNOFF_VDD"])
+    body, n = re.subn(r"^set num_threads=1$", "set num_threads=1\n" + dc_lines(v_dd, code, table),
+                      body, count=1, flags=re.M)
+    if n != 1:
+        fail("benches/retention.sp: no 'set num_threads=1' line in its control section")
+    if light:
+        for name in LOAD_LINES:
+            body, n = re.subn(r"^%s .*\n" % name, "", body, flags=re.M)
+            if n != 1:
+                fail("benches/retention.sp: no single %s line to leave out" % name)
     deck = title + "\n" + ngrun.header(vdd, temp) + ngrun.fixtures(FIXTURES) + body + "\n"
     v = ngrun.run("margin", deck, "read%d_%s" % (bit, tag))
-    for k in READ_KEYS:
+    for k in READ_KEYS + ("vref_op_v", "vref_dc%d" % trim_pick.MID):
         if k not in v:
             fail("read of a %d (%s): no %s printed" % (bit, tag, k))
+    v["vref_mid_v"] = v["vref_dc%d" % trim_pick.MID]
+    if table:
+        if any("vref_dc%d" % c not in v for c in range(32)):
+            fail("read of a %d (%s): VREF missing for a code" % (bit, tag))
+        v["vref_dc"] = [v["vref_dc%d" % c] for c in range(32)]
     return v
 
 
-def vref_dc(vdd, temp):
-    """VREF of the follower for all 32 codes (DC), at the given supply and temperature."""
-    src = "\n".join("Vt%d T%d 0 0" % (i, i) for i in range(5))
-    loop = []
-    for c in range(32):
-        for i in range(5):
-            loop.append("alter Vt%d dc = %g" % (i, vdd * ((c >> i) & 1)))
-        loop.append("op")
-        loop.append('echo "vref%d = $&v(VREF)"' % c)
-    deck = ("sense reference DC, all codes\n" + ngrun.header(vdd, temp) + ngrun.fixtures(FIXTURES)
-            + ngrun.inline(".include $ROOT/cells/levels/sense_ref.spice") + "\n"
-            + "VDD VDD 0 %g\nIb VDD IBIAS 10u\n%s\n" % (vdd, src)
-            + "Xref T0 T1 T2 T3 T4 IBIAS VREF VDD 0 sense_ref\n"
-            + ".control\nset num_threads=1\n" + "\n".join(loop) + "\n.endc\n.end\n")
-    v = ngrun.run("margin", deck, "vref_dc_%g_%g" % (vdd, temp))
-    out = []
-    for c in range(32):
-        if "vref%d" % c not in v:
-            fail("no DC VREF for code %d" % c)
-        out.append(v["vref%d" % c])
-    return out
+def same_die(a, b, what, key="vref_op_v"):
+    """Two reads of one sample must draw the same devices: their circuits' VREF at one code agree
+    (a draw moves it by millivolts; the operating point's tolerance is microvolts)."""
+    if abs(a[key] - b[key]) > 1e-5:
+        fail("%s: the two reads drew different devices (VREF at the code %.6f against %.6f V)"
+             % (what, a[key], b[key]))
 
 
 def charges(v, suffix):
@@ -96,14 +118,17 @@ def charges(v, suffix):
 
 
 def main():
-    vdd = float(os.environ["SIGNOFF_VDD"])
-    temp = float(os.environ["SIGNOFF_TEMP"])
     # 1. the code, at the test condition
-    code, lo, hi, _, _ = trim_pick.pick(read, vref_dc, fail)
+    code, lo, hi, test_one, _ = trim_pick.pick(read, same_die, fail)
     # 2. the reads at the corner, at that code
     one = read(1, code, tag="corner")
     zero = read(0, code, tag="corner")
-    vref_c = vref_dc(vdd, temp)[code]
+    same_die(one, zero, "corner")
+    if (float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"])) == (trim_pick.TEST_VDD,
+                                                                                 trim_pick.TEST_TEMP):
+        # the corner is the test condition: the pick's reads (no loads) and these drew alike
+        same_die(test_one, one, "test condition and corner", key="vref_mid_v")
+    vref_c = one["vref_op_v"]
     m1, m0 = one["margin_mv"], zero["margin_mv"]
     ok = int(one["one_ok"] > 0.5 and zero["one_ok"] > 0.5)
     print("code = %d" % code)

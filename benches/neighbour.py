@@ -8,7 +8,8 @@ margin bench's read on the extraction of column_x3, whose RBLs couple to their n
      margin bench picks.
   2. At the corner, two write runs of benches/neighbour.sp (all three columns written with a one,
      then with a zero, through the data latch) give cell 0's written levels: with WBL still at
-     the bit, and after WBL went opposite.
+     the bit, and after WBL went opposite. They leave out the load columns (a write uses
+     neither VREF nor SAE).
   3. Two reads of benches/neighbour.sp at that code after one line of hold (152 cycles), the
      three cells 0 preloaded with those levels: a zero in the middle between two ones, and a one
      in the middle between two zeros; WBL opposite the middle's bit, the output latches opposite
@@ -56,6 +57,13 @@ def deck(bit, code, wonly, preload=None):
         body, n = re.subn(r"^\.param %s=.*$" % name, ".param %s=%s" % (name, val), body, flags=re.M)
         if n != 1:
             fail("benches/neighbour.sp: no single .param %s line" % name)
+    if wonly:
+        # a write run: the load columns sit on their own ideal wordline and bitline sources and
+        # act only on VREF and SAE, which a write does not use
+        for name in margin.LOAD_LINES:
+            body, n = re.subn(r"^%s .*\n" % name, "", body, flags=re.M)
+            if n != 1:
+                fail("benches/neighbour.sp: no single %s line to leave out" % name)
     if preload is not None:
         ic = ".ic " + " ".join("v(xnb.xk%d.xc0.sn)=%.4f" % (k, v) for k, v in enumerate(preload))
         body, n = re.subn(r"^\*PRELOAD$", ic, body, flags=re.M)
@@ -82,7 +90,7 @@ def read(bit, code, preload, tag):
 
 def main():
     # 1. the code, as the margin bench picks it at the test condition
-    code, lo, hi, _, _ = trim_pick.pick(margin.read, margin.vref_dc, fail)
+    code, lo, hi, _, _ = trim_pick.pick(margin.read, margin.same_die, fail)
     # 2. written levels at the corner
     w1 = write(1, code)
     w0 = write(0, code)

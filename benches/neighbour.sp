@@ -12,7 +12,8 @@ poplar-line neighbour coupling: the middle of three drawn columns read between o
 *                so cell 0 holds 10 cycles longer than in retention.sp (from 0, not edge 10)
 *   cycles 1..4  the data latches take the opposite of BIT and cells 1..19 are written with it
 *   read at 10 cycles + THOLD, as retention.sp: precharge off and RWL0 on at E4, SAE's buffer
-*   input at E5, RWL0 off at E6; the other half reads 4 cycles before and 4 cycles after.
+*   input at E5, RWL0 off at E6; the other half reads 4 cycles before
+*   (and 4 after, beyond the run's end).
 * A write run stops at 13 cycles: cell 0 written at edges 7..10 with BIT, WBL opposite at 11.
 * On VREF and SAE (review R10): 37 more columns' read paths on this half, 40 on the other
 * (cells/levels/sense_load.spice), each StrongARM its own instance, storing BIT as in
@@ -87,9 +88,11 @@ Xo36 PRE_N SAE VREF RWL WWL WBL VDD VSS sense_col
 Xo37 PRE_N SAE VREF RWL WWL WBL VDD VSS sense_col
 .ends sense_half37
 * time step of the read run (note 42): up to 2 ns in the quiet hold, a breakpoint every 50 ps
-* from 5 cycles before the read to the end (this source's corners)
-Vgrid GRID 0 pulse(0 1m {tr-5*tp} 50p 50p 50p 200p)
+* over the other half's sense and over this one to the run's end (these sources' corners)
+Vgrid GRID 0 pulse(0 1m {tr-3*tp-100p} 50p 50p 50p 200p 31)
 Rgrid GRID 0 1meg
+Vgrid2 GRID2 0 pulse(0 1m {tr+tp-100p} 50p 50p 50p 200p 38)
+Rgrid2 GRID2 0 1meg
 VDD VDD 0 {vdd}
 Vt0 T0 0 {vdd*(code-2*floor(code/2))}
 Vt1 T1 0 {vdd*(floor(code/2)-2*floor(code/4))}
@@ -128,13 +131,11 @@ Xnb PRE_N SAE_E VREF_E RCS RD WD WCS RBL_0 WBL_0 Q_0 RBL_1 WBL_1 Q_1 RBL_2 WBL_2
 + WWL0 WWLO WWLO WWLO WWLO WWLO WWLO WWLO WWLO WWLO WWLO WWLO WWLO WWLO WWLO WWLO WWLO WWLO WWLO WWLO
 + VDD 0 column_x3
 Xle PRE_N SAE_E VREF_E RWL0 WWL0L WBLX VDD 0 sense_half37
-* the other half: reads 4 cycles before and 4 cycles after this half
-Vrwlo0 RWL0_O 0 pwl(0 0 {tr-4*tp} 0 {tr-4*tp+50p} {vdd} {tr-2*tp} {vdd} {tr-2*tp+50p} 0
-+ {tr+4*tp} 0 {tr+4*tp+50p} {vdd} {tr+6*tp} {vdd} {tr+6*tp+50p} 0)
-Vpreo PRE_N_O 0 pwl(0 0 {tr-4*tp} 0 {tr-4*tp+50p} {vdd} {tr-2*tp} {vdd} {tr-2*tp+50p} 0
-+ {tr+4*tp} 0 {tr+4*tp+50p} {vdd} {tr+6*tp} {vdd} {tr+6*tp+50p} 0)
-Vsaeo SAE_IN_O 0 pwl(0 0 {tr-3*tp} 0 {tr-3*tp+30p} {vdd} {tr-2*tp} {vdd} {tr-2*tp+30p} 0
-+ {tr+5*tp} 0 {tr+5*tp+30p} {vdd} {tr+6*tp} {vdd} {tr+6*tp+30p} 0)
+* the other half: reads 4 cycles before this half (its next read, 4 cycles after, comes
+* after this run's end)
+Vrwlo0 RWL0_O 0 pwl(0 0 {tr-4*tp} 0 {tr-4*tp+50p} {vdd} {tr-2*tp} {vdd} {tr-2*tp+50p} 0)
+Vpreo PRE_N_O 0 pwl(0 0 {tr-4*tp} 0 {tr-4*tp+50p} {vdd} {tr-2*tp} {vdd} {tr-2*tp+50p} 0)
+Vsaeo SAE_IN_O 0 pwl(0 0 {tr-3*tp} 0 {tr-3*tp+30p} {vdd} {tr-2*tp} {vdd} {tr-2*tp+30p} 0)
 Xbsaeo SAE_IN_O SAE_O VDD 0 ctl_buf
 Csae_o SAE_O 0 28.8f
 Xlo PRE_N_O SAE_O VREF_O RWL0_O WWL0L WBLX VDD 0 sense_half40
@@ -170,7 +171,7 @@ if wonly gt 0.5
   echo "wbl_opp_v = $&wbl_opp_v"
 else
   save v(RBL_0) v(RBL_1) v(RBL_2) v(VREF_E) v(Q_0) v(Q_1) v(Q_2) v(SAE_E) v(xnb.xk1.xc0.sn)
-  let tstop = tr + 6.5*tp
+  let tstop = tr + 2.5*tp
   tran 100p $&tstop 0 2n
   let v05 = 0.05*vdd_v
   let v10 = 0.1*vdd_v

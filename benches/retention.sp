@@ -4,7 +4,7 @@ poplar-line column read after a hold: retention bench (and the margin bench's re
 * the macro's VREF feed to each half (150 ohm, 12 fF). On VREF and SAE, as in the macro
 * (review R10): the other 79 columns' read paths, each StrongARM its own instance
 * (cells/levels/sense_load.spice): 39 on this half's SAE and PRE_N, 40 on the other half's,
-* whose sense comes 4 cycles before and 4 cycles after this one. Each half's SAE comes from
+* whose sense comes 4 cycles before this one (and 4 after, beyond the run's end). Each half's SAE comes from
 * ctl_buf over the half's 192 um of wire (28.8 fF), as in the macro.
 * Schedule (ideal edges, except SAE):
 *   cycles 1..4  the data latch takes the opposite of BIT and all 20 cells are written with it
@@ -12,7 +12,7 @@ poplar-line column read after a hold: retention bench (and the margin bench's re
 *   cycle 11     the data latch takes the opposite of BIT and holds it (WBL opposite, R8)
 *   hold THOLD after edge 10, then the read: precharge off and RWL0 on at edge E4, SAE's
 *   buffer input at E5 (one period later), RWL0 off at E6; the other half the same 4 cycles
-*   earlier and 4 cycles later.
+*   earlier. The run ends half a cycle after SAE falls.
 * The output latch starts opposite BIT (review R12): Q must be set by this sense.
 * Prints (SAE's start is its 5 % crossing; "SAE high" is from 10 % rising to 90 % falling):
 *   one_ok     1 when Q = BIT just before SAE falls
@@ -38,11 +38,13 @@ poplar-line column read after a hold: retention bench (and the margin bench's re
 .include $ROOT/cells/levels/column.spice
 .include $ROOT/cells/levels/sense_ref.spice
 .include $ROOT/cells/levels/sense_load.spice
-* time step (note 42): the hold is quiet, so the transient may step up to 2 ns there; from 5 cycles
-* before the read to the end this source's corners put a breakpoint every 50 ps, which holds the
-* read window's steps to 50 ps (its figures then agree with a run stepped at 20 ps throughout)
-Vgrid GRID 0 pulse(0 1m {tr-5*tp} 50p 50p 50p 200p)
+* time step (note 42): the hold is quiet, so the transient may step up to 2 ns there; over the
+* other half's sense and over this one, to the run's end, these sources' corners put a breakpoint
+* every 50 ps (the figures then agree with a run stepped at 20 ps throughout)
+Vgrid GRID 0 pulse(0 1m {tr-3*tp-100p} 50p 50p 50p 200p 31)
 Rgrid GRID 0 1meg
+Vgrid2 GRID2 0 pulse(0 1m {tr+tp-100p} 50p 50p 50p 200p 38)
+Rgrid2 GRID2 0 1meg
 VDD VDD 0 {vdd}
 Vt0 T0 0 {vdd*(code-2*floor(code/2))}
 Vt1 T1 0 {vdd*(floor(code/2)-2*floor(code/4))}
@@ -84,13 +86,11 @@ Xcol PRE_N SAE_D VREF_D RCS RD WD WCS RBL WBL Q
 + WWL0 WWLO WWLO WWLO WWLO WWLO WWLO WWLO WWLO WWLO WWLO WWLO WWLO WWLO WWLO WWLO WWLO WWLO WWLO WWLO
 + VDD 0 column
 Xle PRE_N SAE_L VREF_L RWL0 WWL0 WBLX VDD 0 sense_half39
-* the other half: reads 4 cycles before and 4 cycles after this half
-Vrwlo0 RWL0_O 0 pwl(0 0 {tr-4*tp} 0 {tr-4*tp+50p} {vdd} {tr-2*tp} {vdd} {tr-2*tp+50p} 0
-+ {tr+4*tp} 0 {tr+4*tp+50p} {vdd} {tr+6*tp} {vdd} {tr+6*tp+50p} 0)
-Vpreo PRE_N_O 0 pwl(0 0 {tr-4*tp} 0 {tr-4*tp+50p} {vdd} {tr-2*tp} {vdd} {tr-2*tp+50p} 0
-+ {tr+4*tp} 0 {tr+4*tp+50p} {vdd} {tr+6*tp} {vdd} {tr+6*tp+50p} 0)
-Vsaeo SAE_IN_O 0 pwl(0 0 {tr-3*tp} 0 {tr-3*tp+30p} {vdd} {tr-2*tp} {vdd} {tr-2*tp+30p} 0
-+ {tr+5*tp} 0 {tr+5*tp+30p} {vdd} {tr+6*tp} {vdd} {tr+6*tp+30p} 0)
+* the other half: reads 4 cycles before this half (its next read, 4 cycles after, comes
+* after this run's end)
+Vrwlo0 RWL0_O 0 pwl(0 0 {tr-4*tp} 0 {tr-4*tp+50p} {vdd} {tr-2*tp} {vdd} {tr-2*tp+50p} 0)
+Vpreo PRE_N_O 0 pwl(0 0 {tr-4*tp} 0 {tr-4*tp+50p} {vdd} {tr-2*tp} {vdd} {tr-2*tp+50p} 0)
+Vsaeo SAE_IN_O 0 pwl(0 0 {tr-3*tp} 0 {tr-3*tp+30p} {vdd} {tr-2*tp} {vdd} {tr-2*tp+30p} 0)
 Xbsaeo SAE_IN_O SAE_O VDD 0 ctl_buf
 Csae_o SAE_O 0 28.8f
 Xlo PRE_N_O SAE_O VREF_O RWL0_O WWL0 WBLX VDD 0 sense_half40
@@ -99,7 +99,7 @@ Xlo PRE_N_O SAE_O VREF_O RWL0_O WWL0 WBLX VDD 0 sense_half40
 .control
 set num_threads=1
 save v(RBL) v(VREF_D) v(Q) v(SAE_E) v(xcol.xc0.sn) i(Vmsae) i(Vmsae1) i(Vmvref) i(Vmvref1)
-let tstop = tr + 6.5*tp
+let tstop = tr + 2.5*tp
 tran 100p $&tstop 0 2n
 let v05 = 0.05*vdd_v
 let v10 = 0.1*vdd_v

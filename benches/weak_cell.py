@@ -65,7 +65,7 @@ import re
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-import margin  # noqa: E402  (benches/margin.py: deck_body, read, vref_dc)
+import margin  # noqa: E402  (benches/margin.py: deck_body, read, same_die)
 import ngrun  # noqa: E402
 import trim_pick  # noqa: E402
 
@@ -150,7 +150,7 @@ def read_cells(bit, code, cells, fix_text, tag):
 def main():
     fix_text, sig, shift = fixture()
     # 1. the code, at the test condition, nominal cells: as benches/margin.py picks it
-    code, lo, hi, _, _ = trim_pick.pick(margin.read, margin.vref_dc, fail)
+    code, lo, hi, _, _ = trim_pick.pick(margin.read, margin.same_die, fail)
     # 2. at the corner: a weak one (row 0), both MW directions; a zero among leaky cells
     ones = {}
     for mw_dir in (1, -1):

@@ -92,6 +92,8 @@ whose run misses its budget says so and stands in ``signoff/pending``.
        kit devices, note 02)
      - high
      - every StrongARM a separate instance in the macro, margin, retention and weak_cell benches
+       (the code pick's two reads at the test condition leave the loads out: they act from SAE's
+       edge on, after the RBL levels the window takes; note 43)
      - margin at tt, ss, ff (schematic column, helper runs of 2026-12-23): the half's charge from
        VREF and SAE per sense 39.9..40.0 times one column's (293 fC and 286 fC at tt reading
        ones); SAE 10-90 % 334..654 ps; macro: 40 StrongARM instances a half. Note 02 restated:
@@ -109,7 +111,12 @@ whose run misses its budget says so and stands in ``signoff/pending``.
      - high
      - the output latch starts opposite the expected bit in every column bench
      - margin_mv negative and weak_ok 0 on a wrong decision; decisions_ok 1 at every corner run.
-       No planted fault for it yet (a dead StrongARM tail, suggested by the review's test)
+       Planted fault ``strongarm_dead_tail`` (the tail's gate on VSS in the schematic StrongARM)
+       fails row ``weak_cell``, not read_margin as the review's test names it: the margin bench
+       simulates the drawn column's extraction, which a schematic patch does not reach, and the
+       same kill drawn in the layout broke LVS and with it the storage-node probes, so the bench
+       stopped instead of failing (note 44). On the patched copy at tt: margin0 -310.9 mV (the
+       zero read), weak_ok 0
    * - R13
      - nine of the ten bits were never judged
      - high

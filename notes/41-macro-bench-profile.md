@@ -51,3 +51,10 @@ at the five corners: within 7.4 % (latch_write at ff, 0.229 / 0.246 ns; latch_sl
 0.439 ns), bit and latch errors equal. The bench keeps xtrtol=7 (the tolerance was 10 % of the
 tight figure, bit and latch errors equal). The runs at xtrtol=7 took
 about 20 minutes with five side by side, against 41 minutes for the tight runs in CI.
+
+## The clean-clone CI run that these changes answer
+The first clean-clone .ci/run with the full load and the extracted column (2026-12-23) took
+144.5 min on 8 cores: ten tight macro runs of 41 min each, then the column benches (margin,
+weak_cell, neighbour at 16..24 min a corner, retention's 2 and 4 us holds at 100 ps steps, up
+to 24 min), then signoff/column.toml's margin after them. Fixes: xtrtol=7 here, the column decks'
+step control and the loads' latches (note 42), and the two configurations side by side.
