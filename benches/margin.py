@@ -69,6 +69,15 @@ def dc_lines(vdd, code, table):
 LOAD_LINES = ("Xle", "Xbsaeo", "Csae_o", "Xlo")
 
 
+def without_loads(body, deck, stop):
+    """BODY of DECK with the load columns' lines left out; stop(msg) when one is not there once."""
+    for name in LOAD_LINES:
+        body, n = re.subn(r"^%s .*\n" % name, "", body, flags=re.M)
+        if n != 1:
+            stop("%s: no single %s line to leave out" % (deck, name))
+    return body
+
+
 def read(bit, code, vdd=None, temp=None, tag="", table=False, light=False):
     """One read of benches/retention.sp. Returns its figures, with "vref_mid_v" and, with TABLE,
     "vref_dc" (VREF of the same circuit for all 32 codes, operating points before the
@@ -81,10 +90,7 @@ def read(bit, code, vdd=None, temp=None, tag="", table=False, light=False):
     if n != 1:
         fail("benches/retention.sp: no 'set num_threads=1' line in its control section")
     if light:
-        for name in LOAD_LINES:
-            body, n = re.subn(r"^%s .*\n" % name, "", body, flags=re.M)
-            if n != 1:
-                fail("benches/retention.sp: no single %s line to leave out" % name)
+        body = without_loads(body, "benches/retention.sp", fail)
     deck = title + "\n" + ngrun.header(vdd, temp) + ngrun.fixtures(FIXTURES) + body + "\n"
     v = ngrun.run("margin", deck, "read%d_%s" % (bit, tag))
     for k in READ_KEYS + ("vref_op_v", "vref_dc%d" % trim_pick.MID):

@@ -60,10 +60,7 @@ def deck(bit, code, wonly, preload=None):
     if wonly:
         # a write run: the load columns sit on their own ideal wordline and bitline sources and
         # act only on VREF and SAE, which a write does not use
-        for name in margin.LOAD_LINES:
-            body, n = re.subn(r"^%s .*\n" % name, "", body, flags=re.M)
-            if n != 1:
-                fail("benches/neighbour.sp: no single %s line to leave out" % name)
+        body = margin.without_loads(body, "benches/neighbour.sp", fail)
     if preload is not None:
         ic = ".ic " + " ".join("v(xnb.xk%d.xc0.sn)=%.4f" % (k, v) for k, v in enumerate(preload))
         body, n = re.subn(r"^\*PRELOAD$", ic, body, flags=re.M)

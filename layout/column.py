@@ -274,24 +274,6 @@ def merge(*ds):
     return out
 
 
-def width(seq):
-    """a row's length"""
-    x, prev = 0.0, None
-    for it in seq:
-        if it[0] == 'c':
-            x += (0.06 if prev is None else 0.055) + 0.17
-        elif it[0] == 'n':
-            x += 0.28
-        elif it[0] == 'G':                                   # gate with no pad: poly on past the row
-            x += 0.055 if prev == 'c' else 0
-            rect(c, POLY, x, y0 - EP, x + it[1], top + it[3])
-            x += it[1]
-        else:
-            x += (0.055 if prev == 'c' else 0) + it[1]
-        prev = it[0]
-    return x + 0.06
-
-
 def ntap_row(c, y, yv, x0=0.4, x1=3.44):
     """n-well tap row at y, tied to the VDD line at yv by a jumper on the centre line"""
     rect(c, TAP, x0, y - 0.135, x1, y + 0.135)
