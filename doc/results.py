@@ -74,7 +74,7 @@ def main(run, readme):
         for r in rows(name):
             got = [v for v in values if v["row"] == r["name"]]
             bench = r["figure"].split(".")[0]
-            lim = ("<= %g" % r["max"]) if "max" in r else (">= %g" % r["min"])
+            lim = (("<= %g" % r["max"]) if "max" in r else (">= %g" % r["min"])) + " " + r.get("unit", "")
             if r.get("stretch"):
                 lim += " (stretch)"
             if not got:
@@ -89,9 +89,9 @@ def main(run, readme):
             ok = worst[0] <= r["max"] if "max" in r else worst[0] >= r["min"]
             net = sorted({v["netlist"] for v in got})
             netlist = ", ".join(net) + ("; " + COLUMN[bench] if bench in COLUMN else "")
-            spread = "%g .. %g" % (min(v for v, _ in vals), max(v for v, _ in vals))
-            lines.append("| %s | %s | %s | %s %s | %g | %s | %s (%d) | %s | %s |" % (
-                name, r["name"], r["figure"], lim, r.get("unit", ""), worst[0], worst[1], spread,
+            spread = "%.4g .. %.4g" % (min(v for v, _ in vals), max(v for v, _ in vals))
+            lines.append("| %s | %s | %s | %s | %.4g | %s | %s (%d) | %s | %s |" % (
+                name, r["name"], r["figure"], lim, worst[0], worst[1], spread,
                 len(vals), netlist, "met" if ok else "UNMET"))
     text = "\n".join([BEGIN, "", "Run: %s. Verdicts: %s." % (run, "; ".join(verdicts)), ""] + lines
                      + ["", END])
