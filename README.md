@@ -130,6 +130,11 @@ blocks' shortest benches at four corners outside the specification's five and wr
 
 ### CI time
 
+| what | time | where |
+|---|---|---|
+| clean-clone `.ci/run` of faa9c6d (both configurations, green) | **97.5 min** (5,852 s) | 8 cores at 2.0 GHz, 2026-12-23; over the project's 75 min (pending `ci_time`) |
+| the macro bench alone at tt, 200 MHz | **38.9 min** | the same machine, nothing else running |
+
 The clean-clone `.ci/run` of commit faa9c6d (2026-12-23, empty HOME, nothing else running, this
 machine's 8 cores at 2.0 GHz) took 97.5 min (5,852 s; 614 CPU-minutes) and ended green:
 poplar-line `SIGNOFF OPEN` (spec 21 of 26 items, the rest in `signoff/pending`; faults 3 of 3)
@@ -155,7 +160,8 @@ bypass was rejected (VREF drifted). A macro run holds 2.7 GB, so `make test` run
 by side (JOBS = 7) beside the column configuration's one.
 
 The column benches (margin, weak_cell, neighbour, the column configuration's margin) were the
-other half of CI: a read took 185 s, 64 s of it expanding the 79 load columns. Their reads now end
+other half of CI: one column read (one ngspice run, not CI) took 185 s, 64 s of it expanding the
+79 load columns. Their reads now end
 after their own sense, step at 50 ps only over the senses (note 42), and the code pick reads
 without the load columns (note 43): the margin bench at tt took 4.2 min beside six other runs,
 against 12.3 min alone before.
