@@ -50,9 +50,7 @@ set num_threads=1
 save v(clk) v(dout9) v(din9) v(xm.rd9) v(xm.wd9) v(xm.wcs3_e) v(xm.wbl3_e) v(xm.wcs3_o) v(xm.wbl3_o)
 + v(xm.vref_e) v(xm.vref_o) v(xm.sae_e) v(xm.sae_o) v(xm.rbl3_e) v(xm.rbl3_o) v(xm.q3_e)
 let tstop = 327/fclk
-* steps up to 1 ns where nothing moves (the 100 ps output step capped them before): 0.86 of the
-* time points, 0.93 of the iterations; every figure as before in the profile window (note 45)
-tran 100p $&tstop 0 1n
+tran 100p $&tstop
 wrdata macro_wave.txt v(clk) v(dout9) v(din9) v(xm.rd9) v(xm.wd9) v(xm.wcs3_e) v(xm.wbl3_e)
 + v(xm.wcs3_o) v(xm.wbl3_o) v(xm.vref_e) v(xm.vref_o) v(xm.sae_e) v(xm.sae_o) v(xm.rbl3_e) v(xm.rbl3_o) v(xm.q3_e)
 * time points, rejected steps and solver times, for the profile in the README

@@ -153,9 +153,9 @@ whose run misses its budget says so and stands in ``signoff/pending``.
    * - R18
      - CI took 58 minutes before the loads and the extraction
      - low
-     - the macro bench profiled (README, "CI time"; notes 41, 45): xtrtol=7 and a 1 ns step
-       ceiling kept; bypass and reltol 2e-3 rejected (VREF drift; latch_write up to 16 % off
-       the tight run)
+     - the macro bench profiled (README, "CI time"; notes 41, 45): tolerances and a 1 ns step
+       ceiling tried; xtrtol=7 kept; bypass, reltol 2e-3 and the 1 ns ceiling rejected (VREF
+       drift; latch_write up to 16 % and 10.9 % off the tight run)
      - README: the clean-clone time and the macro bench's time at tt alone; over 75 min,
        pending ``ci_time``
    * - R19

@@ -132,32 +132,39 @@ blocks' shortest benches at four corners outside the specification's five and wr
 
 | what | time | where |
 |---|---|---|
-| clean-clone `.ci/run` of faa9c6d (both configurations, green) | **97.5 min** (5,852 s) | 8 cores at 2.0 GHz, 2026-12-23; over the project's 75 min (pending `ci_time`) |
-| the macro bench alone at tt, 200 MHz | **38.9 min** | the same machine, nothing else running |
+| clean-clone `.ci/run` of faa9c6d (both configurations, green), the macro deck the tree holds | **97.5 min** (5,852 s) | 8 cores at 2.0 GHz, 2026-12-23; over the project's 75 min (pending `ci_time`) |
+| the macro bench alone at tt, 200 MHz, as the tree holds it | **38.9 min** | the same machine, nothing else running |
+| clean-clone `.ci/run` of 858b9c3 (green), with a 1 ns step ceiling later rejected | 94.0 min (5,638 s) | the same machine, 2026-12-24 |
+| the macro bench alone at tt with that ceiling | 36.6 min | the same machine, nothing else running |
 
 The clean-clone `.ci/run` of commit faa9c6d (2026-12-23, empty HOME, nothing else running, this
 machine's 8 cores at 2.0 GHz) took 97.5 min (5,852 s; 614 CPU-minutes) and ended green:
 poplar-line `SIGNOFF OPEN` (spec 21 of 26 items, the rest in `signoff/pending`; faults 3 of 3)
 and column `SIGNOFF PASS`. That is under the landing's 120 minutes but **over the 75 minutes
-the project holds CI to**, and far from the 30 it aims at. The spec check took 87 min and the
-faults 10 min after it; the column configuration finished in 35 min beside it. The ten macro
-runs set the time: each takes about 40 minutes here, seven slots hold the five 200 MHz runs and
-the first 250 MHz one, and the other four 250 MHz runs started after 44 min and ended after
-about 86. The landing's CI of the previous tree (heavier column benches) passed in 77 min on its
-machine; this machine ran the same margin bench about twice as slowly as the previous session's.
-Only a cheaper macro run brings CI under 75 here (open, see `signoff/pending` and the issue note).
+the project holds CI to**, and far from the 30 it aims at. CI is two macro runs in series and
+the faults: seven slots hold the five 200 MHz runs first, the 250 MHz runs belong to a stretch
+row that the specification lists after the binding rows, so four of them start only when the
+200 MHz runs end (after about 44 min) and end after about 86; the faults take 10 min after the
+spec check (weak_cell at five corners, two at a time, for the dead-tail fault). Memory holds
+about seven macro runs side by side (2.2 GB each, the power bench 4.8 GB; on this 24 GB machine
+more runs at once had the kernel kill some), so `make test` runs 7 benches side by side (JOBS = 7)
+beside the column configuration's one.
 
 The macro bench alone at tt (200 MHz, nothing else running, `signoff sim
-signoff/poplar-line.toml macro --corner tt --at fclk=200e6`, 2026-12-23, this machine's cores at
-2.0 GHz): 38.9 min with `.option xtrtol=7`. Earlier, on a faster machine of the same kind, the
+signoff/poplar-line.toml macro --corner tt --at fclk=200e6`, this machine's cores at 2.0 GHz):
+38.9 min with `.option xtrtol=7` (2026-12-23). Earlier, on a faster machine of the same kind, the
 tight run took 38.3 min and the first landing's bench (8 StrongARMs a half) 38 min, against the
-issue's "about 15" in an older README. Its profile (note 41), the first 40 of 327 cycles at tt:
-6,779 time points (1,211 rejected) and 244 s of transient as landed, 4,126 (381) and 146 s with
-xtrtol=7, device evaluation 75 % of it, plus about 3 minutes a run expanding the kit's device
-subcircuits. `xtrtol=7` is kept because every figure stayed within 7.4 % of the tight run at all
-five corners at 200 and 250 MHz with equal bit and latch errors (tolerance 10 %, note 41); device
-bypass was rejected (VREF drifted). A macro run holds 2.7 GB, so `make test` runs 7 benches side
-by side (JOBS = 7) beside the column configuration's one.
+issue's "about 15" in an older README. A run is 16,382 equations and about 2,900 kit devices;
+at tt 128,906 iterations over 33,258 time points, three quarters of the transient in device
+evaluation (each kit device carries its own model cards, 2.2 GB a run). `xtrtol=7` is kept
+because every figure stayed within 7.4 % of the tight run at all five corners at 200 and 250 MHz
+with equal bit and latch errors (tolerance 10 %, note 41). Rejected against the same tolerance
+(notes 41, 45): device bypass (VREF drifted), reltol 2e-3 (latch_write up to 16 % off the tight
+run at ff) and a 1 ns step ceiling (36.6 min alone and CI 94.0 min, but latch_write 10.7 % and
+10.9 % off at fs and sf). Lumping the wordlines' RC, vntol and abstol left the time points or
+iterations as they were. Under 75 min would need a macro run near 30 min at full load, and the
+bench's circuit is what the architecture names (every StrongARM a separate instance, review
+R10): `ci_time` stays pending after these three attempts, with its best figure.
 
 The column benches (margin, weak_cell, neighbour, the column configuration's margin) were the
 other half of CI: one column read (one ngspice run, not CI) took 185 s, 64 s of it expanding the

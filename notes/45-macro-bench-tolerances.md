@@ -1,4 +1,4 @@
-# 45: the macro bench's step control, third attempt at CI's time: looser tolerances move latch_write
+# 45: the macro bench's step control, third attempt at CI's time: looser settings move latch_write
 
 Met while cutting CI's time (pending `ci_time`: the clean-clone run of faa9c6d took 97.5 min,
 against the 75 the project holds CI to). The first two attempts were xtrtol=7 (note 41) and the
@@ -60,17 +60,34 @@ figures were not kept but for ff's latch_write, 0.229 ns):
 
 Bit and latch errors stayed 0, vref_err, latch_slack and rd_setup moved by at most 3.3 %; the
 ss runs were killed by the memory limit above and not repeated once the other corners failed.
-Cause: the data latch's flip is regenerative, and a looser Newton and truncation tolerance
+Likely cause (not tested apart): the data latch's flip is regenerative, and a looser Newton and truncation tolerance
 shifts the time at which WBL crosses; latch_write is the difference of two crossings a few
 hundred ps apart. The 10 % tolerance of note 41 is not met, so reltol stays at ngspice's 1e-3.
 The runs also gained little wall time: 41.0 to 43.9 min against 43.8 to 45.9 in CI, with 95k to
 101k iterations against 115k to 124k at 250 MHz, though they shared the machine with eight to
 ten other runs where CI's had seven.
 
-## What is kept
-The 1 ns step ceiling alone (0.86 of the time points, 0.93 of the iterations, figures within
-0.5 % in the window). The clean-clone CI run judges it at every corner against note 41's
-figures; the README gives both times.
+## A second failure: the 1 ns step ceiling
+Alone, the ceiling moved nothing in the profile window, and the macro run alone at tt took 36.6
+min against 38.9 (121,033 iterations, 29,183 time points). The clean-clone CI run of 858b9c3,
+which carried it, judged it at every corner (94.0 min, green). latch_write, tight (note 41) /
+xtrtol=7 (CI of faa9c6d) / with the ceiling (CI of 858b9c3):
+
+| corner | 200 MHz | against tight | 250 MHz, xtrtol=7 / ceiling |
+|---|---|---|---|
+| tt | 0.318 / 0.318 / 0.318 | 0.0 % | 0.331 / 0.352 |
+| ss | 0.525 / 0.531 / 0.513 | -2.3 % | 0.526 / 0.557 |
+| ff | 0.229 / 0.243 / 0.243 | +6.1 % | 0.243 / 0.244 |
+| fs | 0.420 / 0.425 / 0.465 | **+10.7 %** | 0.425 / 0.465 |
+| sf | 0.367 / 0.380 / 0.407 | **+10.9 %** | 0.373 / 0.393 |
+
+Bit and latch errors stayed 0; vref_err, latch_slack and rd_setup within 4.9 % of the tight run.
+Likely cause (from ngspice's step control, not tested apart): after a breakpoint ngspice cuts the step to a tenth of the step before it. Where nothing
+moves the ceiling lets that step grow to 1 ns, so the first step after the next edge is up to
+100 ps instead of 10 ps; the WCS and WD edges that start a latch write are such edges.
+Fix: the ceiling is taken out again (benches/macro.sp as in faa9c6d, 100 ps); the 100 ps
+output step is what keeps the first step after each edge short. CI's time stays the 97.5 min of
+faa9c6d, whose macro deck the tree holds.
 
 ## Why CI stays over 75 min here
 Two macro runs in series (about 40 min each at full load on this machine) and the faults' 10
@@ -78,4 +95,5 @@ min make about 95 min. Under 75 needs a macro run near 30 min loaded: the tolera
 give it move latch_write past 10 % (above), bypass let VREF drift (note 41), and the circuit in
 the bench is what the architecture names: every StrongARM a separate instance with no stand-in
 (review R10), every wordline driver with its wire, the bit-9 columns with all their cells.
-`ci_time` stays pending with its best figure.
+Neither the ceiling nor looser tolerances pass the 10 % tolerance of note 41. `ci_time` stays
+pending with its best figure.
