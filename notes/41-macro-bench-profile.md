@@ -11,7 +11,7 @@ review R10; 12 pF VREF decap). One macro run is about 2,700 kit devices in 15,86
 | `.option bypass=1 xtrtol=7` | 4110 | 367 | 15661 | 123 | |
 
 Before the transient, every run spends about 150 s expanding the kit's device subcircuits and
-their parameters and 35..55 s parsing: about 3 minutes that no option moves. Matrix factor and
+their parameters and 35..55 s parsing: about 3 minutes that no option moves (runs by hand without signoff's .spiceinit; in signoff's own runs 16 s and 2.2 GB a run, note 45). Matrix factor and
 solve are 21 s of the 146: the device evaluations set the time, not the wordlines' RC nodes.
 Memory: 2.7 GB a run (the kit's model cards), so at most 7 runs fit side by side in 23 GB; 8
 macro runs and the helpers' benches got runs killed by the kernel once.
