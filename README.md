@@ -167,11 +167,9 @@ bench's circuit is what the architecture names (every StrongARM a separate insta
 R10): `ci_time` stays pending after these three attempts, with its best figure.
 
 The column benches (margin, weak_cell, neighbour, the column configuration's margin) were the
-other half of CI: one column read (one ngspice run, not CI) took 185 s, 64 s of it expanding the
-79 load columns. Their reads now end
-after their own sense, step at 50 ps only over the senses (note 42), and the code pick reads
-without the load columns (note 43): the margin bench at tt took 4.2 min beside six other runs,
-against 12.3 min alone before.
+other half of CI. Their reads now end after their own sense, step at 50 ps only over the senses
+(note 42), and the code pick reads without the load columns (note 43): the margin bench at tt
+needed 4.2 min beside six other runs, against 12.3 min alone before.
 
 ## Layout of the tree
 
