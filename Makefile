@@ -5,6 +5,8 @@
 #   make crossings  the blocks' shortest benches at the crossing corners (outside CI): doc/crossings.md
 #   make mismatch   the margin bench under the kit's mismatch, 20 fixed seeds at typical (outside
 #                   CI): doc/mismatch.md
+#   make stretch    the stretch rows (250 MHz, 4 us of retention) at every corner, signoff/stretch.toml
+#                   (outside CI): build/stretch_run.log
 SHELL := /bin/bash
 CONFIG := signoff/poplar-line.toml
 PY ?= python3
@@ -12,7 +14,7 @@ PY ?= python3
 # the column configuration's one margin run at a time (note 41)
 JOBS ?= 7
 
-.PHONY: all levels tables layout macro test signoff crossings mismatch pending clean
+.PHONY: all levels tables layout macro test signoff crossings mismatch stretch pending clean
 all: macro
 
 tables:
@@ -52,6 +54,11 @@ mismatch: layout
 	signoff sim $(CONFIG) margin --corner tt --samples 20 -j $(JOBS) --out build/mismatch \
 	  > build/mismatch.log 2>&1; cat build/mismatch.log
 	$(PY) doc/mismatch.py build/mismatch build/mismatch.log doc/mismatch.md
+
+# the stretch rows in their own configuration (design review R24); gates no landing
+stretch: layout
+	signoff run -j $(JOBS) signoff/stretch.toml > build/stretch_run.log 2>&1; rc=$$?; \
+	cat build/stretch_run.log; exit $$rc
 
 pending:
 	@cat signoff/pending
