@@ -22,6 +22,7 @@ tables:
 	$(PY) tables/loads.py
 
 levels:
+	$(PY) cells/levels/copies.py
 	$(PY) cells/levels/seq_cosim.py
 	$(PY) cells/levels/macro.py
 	$(PY) cells/levels/power.py
