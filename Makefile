@@ -10,9 +10,10 @@
 SHELL := /bin/bash
 CONFIG := signoff/poplar-line.toml
 PY ?= python3
-# runs side by side: a macro run holds 2.7 GB (the kit's model cards), so 7 fit in 23 GB beside
-# the column configuration's one margin run at a time (note 41)
-JOBS ?= 7
+# runs side by side: one per core less the one that the column configuration takes beside them,
+# at most as many as memory holds at 2.2 GB a macro run (note 41), at least one
+JOBS ?= $(shell c=$$(nproc); m=$$(awk '/MemTotal/ {print int(($$2 / 1048576 - 1) / 2.2)}' /proc/meminfo); \
+          j=$$(( c - 1 < m ? c - 1 : m )); echo $$(( j < 1 ? 1 : j )))
 
 .PHONY: all levels tables layout macro test signoff crossings mismatch stretch pending clean
 all: macro
