@@ -23,6 +23,7 @@ tables:
 
 levels:
 	$(PY) cells/levels/copies.py
+	$(PY) cells/levels/drives.py
 	$(PY) cells/levels/seq_cosim.py
 	$(PY) cells/levels/macro.py
 	$(PY) cells/levels/power.py

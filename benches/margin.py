@@ -7,15 +7,19 @@ architecture.md, bench "margin", with review findings R4, R5, R8, R10, R11 and R
      of a stored zero after one line of hold (152 cycles) with WBL opposite; these two reads leave
      out the load columns (note 43).
   2. At the corner's own supply and temperature, at that code, the same two reads of
-     benches/retention.sp through the follower, with the other 79 StrongARMs on VREF as separate
-     instances on their halves' SAE from ctl_buf (cells/levels/sense_load.spice), and the output
-     latch starting opposite the expected bit: margin1 = VREF - RBL(one) and
-     margin0 = RBL(zero) - VREF at SAE's start, negative when the latch decides wrong;
-     hold1 / hold0 = the least distance on the bit's side of VREF while SAE is high.
+     benches/retention.sp through the follower, with the other 79 columns' read paths on VREF,
+     SAE and PRE_N as one load copy a half (review R24), every line driven through the IP's own
+     drivers with the macro's wire (review R25), and the output latch starting opposite the
+     expected bit: margin1 = VREF - RBL(one) and margin0 = RBL(zero) - VREF at SAE's start,
+     negative when the latch decides wrong; hold1 / hold0 = the least distance on the bit's side
+     of VREF while SAE is high.
 Prints margin_mv (the smaller side), margin0_mv, margin1_mv, hold0_mv, hold1_mv, code,
 window_lo, window_hi, vref_err_mv (VREF at SAE's start against the read's own operating point
 at the code), sn_v,
-decisions_ok, sae_rise_ps, and per read the charge drawn from VREF and SAE while SAE is high by
+decisions_ok, the edges at the column's ports (rwl_rise_ps, sae_rise_ps, sae_after_rwl_ps,
+pre_after_rwl_ps, wwl_fall_ps: each read's with suffix _one or _zero, and unsuffixed the worse of
+the two: the slower edge, the shorter SAE delay after RWL, the later precharge release), and per
+read the charge drawn from VREF and SAE while SAE is high by
 the half's 40 StrongARMs and by this column's alone (q_vref_fc, q_vref1_fc, q_sae_fc, q_sae1_fc,
 suffix _one or _zero) with their ratios.
 Runs ngspice itself on $SIGNOFF_HEADER and $SIGNOFF_NETLIST in $SIGNOFF_DIR; exits 1 when a
@@ -31,11 +35,15 @@ import trim_pick  # noqa: E402
 
 ROOT = ngrun.ROOT
 HOLD_CYCLES = 152          # one line of hold: a cell written at c4 is read at c-4 of the next line
-# the blocks around the column: the sense reference, and the other columns' read paths
-# (cells/levels/sense_load.spice); schematics where the netlist does not list them (ngrun.fixtures)
-FIXTURES = ("ref_ladder", "ref_ota", "ctl_buf", "gc3t", "rbl_precharge", "strongarm")
-READ_KEYS = ("rbl_v", "vref_v", "sn_v", "margin_mv", "hold_mv", "one_ok", "sae_rise_ps",
-             "q_vref_fc", "q_vref1_fc", "q_sae_fc", "q_sae1_fc")
+# the blocks around the column: the sense reference and the drivers (cells/levels/drives.spice);
+# schematics where the netlist does not list them (ngrun.fixtures); the load copies are kit
+# device lines
+FIXTURES = ("ref_ladder", "ref_ota", "ctl_buf", "wl_driver", "gc3t", "rbl_precharge", "strongarm")
+# the edges at the column's ports, and which of two reads' is the worse (max or min)
+EDGES = (("rwl_rise_ps", max), ("sae_rise_ps", max), ("sae_after_rwl_ps", min),
+         ("pre_after_rwl_ps", max), ("wwl_fall_ps", max))
+READ_KEYS = ("rbl_v", "vref_v", "sn_v", "margin_mv", "hold_mv", "one_ok", "q_vref_fc",
+             "q_vref1_fc", "q_sae_fc", "q_sae1_fc") + tuple(k for k, _ in EDGES)
 
 
 def fail(msg):
@@ -65,8 +73,9 @@ def dc_lines(vdd, code, table):
     return "\n".join(out + bits(code))
 
 
-# the other columns' read paths (cells/levels/sense_load.spice) and the other half's SAE line
-LOAD_LINES = ("Xle", "Xbsaeo", "Csae_o", "Xlo")
+# the other columns' read paths (the load copies) and the other half's lines, which drive only
+# its load copy
+LOAD_LINES = ("Xle", "Xlo", "Xsaeo", "Xpreo", "Xrwlo", "Erwlco")
 
 
 def without_loads(body, deck, stop):
@@ -149,8 +158,11 @@ def main():
     print("sn_v = %.3f" % one["sn_v"])
     print("rbl_one_v = %.3f" % one["rbl_v"])
     print("rbl_zero_v = %.3f" % zero["rbl_v"])
-    print("sae_rise_one_ps = %.0f" % one["sae_rise_ps"])
-    print("sae_rise_zero_ps = %.0f" % zero["sae_rise_ps"])
+    for k, worse in EDGES:
+        name = k[:-3]
+        print("%s_one_ps = %.1f" % (name, one[k]))
+        print("%s_zero_ps = %.1f" % (name, zero[k]))
+        print("%s = %.1f" % (k, worse(one[k], zero[k])))
     print("\n".join(charges(one, "one") + charges(zero, "zero")))
     print("decisions_ok = %d" % ok)
 

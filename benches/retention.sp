@@ -1,18 +1,24 @@
 poplar-line column read after a hold: retention bench (and the margin bench's read)
 * architecture.md, bench "retention": one column with its 20 cells, precharge, StrongARM,
 * output latch and data latch; the sense reference at a static code through its follower and
-* the macro's VREF feed to each half (150 ohm, 12 fF). On VREF and SAE, as in the macro
-* (review R10): the other 79 columns' read paths, each StrongARM its own instance
-* (cells/levels/sense_load.spice): 39 on this half's SAE and PRE_N, 40 on the other half's,
-* whose sense comes 4 cycles before this one (and 4 after, beyond the run's end). Each half's SAE comes from
-* ctl_buf over the half's 192 um of wire (28.8 fF), as in the macro.
-* Schedule (ideal edges, except SAE):
-*   cycles 1..4  the data latch takes the opposite of BIT and all 20 cells are written with it
-*   cycle 6      the data latch takes BIT; WWL0 high from edge 7 to edge 10 writes cell 0
+* the macro's VREF feed to each half (150 ohm, 12 fF, the other columns' wire).
+* Loads (reviews R10, R24): the other 79 columns' read paths as one load copy a half on VREF,
+* SAE and PRE_N, 39 on this half (sense_col_x39), 40 on the other (sense_col_x40), whose sense
+* comes 4 cycles before this one (and 4 after, beyond the run's end). Their RWL, WWL and WBL
+* are copies of this column's (E sources): their gate loads are on the wordline ladders.
+* Drives (review R25, cells/levels/drives.spice): wordlines through wl_driver and the critical
+* column's wire RC, PRE_N, SAE and WD through ctl_buf, WCS through wl_driver from WSW and CLK,
+* each with the macro's wire and the loads it has beyond this column. Ideal sources stand only
+* at the macro's ports (CLK, VDD, IBIAS, TRIM) and at the sequencer's flop outputs (s_*), which
+* move TQ after their edge (the bridges' 10 ps and the 0.95 ns clock-to-out of benches/macro.sp)
+* with 30 ps edges. Edge k is CLK's rise at k*tp.
+* Schedule:
+*   cycles 1..4  the data latch takes the opposite of BIT (WCS in cycle 1) and rows 1..19 are
+*                written with it (WEN from edge 2 to 5)
+*   cycle 6      the data latch takes BIT; WWL0 from edge 7 to edge 10 writes cell 0
 *   cycle 11     the data latch takes the opposite of BIT and holds it (WBL opposite, R8)
-*   hold THOLD after edge 10, then the read: precharge off and RWL0 on at edge E4, SAE's
-*   buffer input at E5 (one period later), RWL0 off at E6; the other half the same 4 cycles
-*   earlier. The run ends half a cycle after SAE falls.
+*   hold THOLD after edge 10, then the read: PRE_N and REN high from edge E4 = tr, SAE from E5,
+*   both to E6; the other half the same 4 cycles earlier. The run ends half a cycle after SAE falls.
 * The output latch starts opposite BIT (review R12): Q must be set by this sense.
 * Prints (SAE's start is its 5 % crossing; "SAE high" is from 10 % rising to 90 % falling):
 *   one_ok     1 when Q = BIT just before SAE falls
@@ -22,6 +28,9 @@ poplar-line column read after a hold: retention bench (and the margin bench's re
 *   rbl_v, vref_v, sn_v (storage node of cell 0), sae_rise_ps (10..90 %)
 *   q_vref_fc, q_sae_fc    charge drawn by this half's 40 StrongARMs from VREF and SAE, SAE's
 *              start to its 50 % fall; q_vref1_fc, q_sae1_fc the same for this column's alone
+*   edges at this column's ports (10..90 % of VDD): rwl_rise_ps (RWL0, the wordline's far end),
+*              sae_after_rwl_ps and pre_after_rwl_ps (SAE's and PRE_N's 50 % rise after RWL0's),
+*              wwl_fall_ps (WWL0 as cell 0 is written)
 .param fclk=200e6
 .param tp={1/fclk}
 .param th={0.45*tp}
@@ -31,20 +40,29 @@ poplar-line column read after a hold: retention bench (and the margin bench's re
 .param tr={10*tp+thold}
 .param vb={vdd*bit}
 .param vnb={vdd*(1-bit)}
+.param tcq=0.95n
+.param tq={tcq+10p}
 .csparam tr={tr}
 .csparam tp={tp}
+.csparam tq={tq}
 .csparam bit={bit}
 .csparam vdd_v={vdd}
 .include $ROOT/cells/levels/column.spice
 .include $ROOT/cells/levels/sense_ref.spice
-.include $ROOT/cells/levels/sense_load.spice
-* time step (note 42): the hold is quiet, so the transient may step up to 2 ns there; over the
-* other half's sense and over this one, to the run's end, these sources' corners put a breakpoint
-* every 50 ps (the figures then agree with a run stepped at 20 ps throughout)
-Vgrid GRID 0 pulse(0 1m {tr-3*tp-100p} 50p 50p 50p 200p 31)
+.include $ROOT/cells/levels/load_copies.spice
+.include $ROOT/cells/levels/drives.spice
+* time step (note 42): the hold is quiet, so the transient may step up to 2 ns there; these
+* sources' corners put a breakpoint every 50 ps over the other half's sense, this read's
+* wordline and precharge edges, this sense to the run's end, and cell 0's WWL fall
+Vgrid GRID 0 pulse(0 1m {tr-3*tp+tq-100p} 50p 50p 50p 200p 31)
 Rgrid GRID 0 1meg
-Vgrid2 GRID2 0 pulse(0 1m {tr+tp-100p} 50p 50p 50p 200p 38)
+Vgrid2 GRID2 0 pulse(0 1m {tr+tp+tq-100p} 50p 50p 50p 200p 38)
 Rgrid2 GRID2 0 1meg
+Vgrid3 GRID3 0 pulse(0 1m {tr+tq-100p} 50p 50p 50p 200p 6)
+Rgrid3 GRID3 0 1meg
+Vgrid4 GRID4 0 pulse(0 1m {10*tp+tq-100p} 50p 50p 50p 200p 6)
+Rgrid4 GRID4 0 1meg
+* ports
 VDD VDD 0 {vdd}
 Vt0 T0 0 {vdd*(code-2*floor(code/2))}
 Vt1 T1 0 {vdd*(floor(code/2)-2*floor(code/4))}
@@ -52,65 +70,100 @@ Vt2 T2 0 {vdd*(floor(code/4)-2*floor(code/8))}
 Vt3 T3 0 {vdd*(floor(code/8)-2*floor(code/16))}
 Vt4 T4 0 {vdd*floor(code/16)}
 Ib VDD IBIAS 10u
+* CLK as the macro's, through the writes (12 cycles); in the hold only WCS's driver sees it,
+* with its select low
+Vclk CLK 0 pulse(0 {vdd} {tp-15p} 30p 30p {th-30p} {tp} 12)
 Xref T0 T1 T2 T3 T4 IBIAS VREF VDD 0 sense_ref
 * VREF feed to each half, as the macro
 Rvref_e VREF VREF_E 150
 Cvref_e VREF_E 0 12f
+Xvw_e VREF_E 0 vref_wire_d1
 Rvref_o VREF VREF_O 150
 Cvref_o VREF_O 0 12f
+Xvw_o VREF_O 0 vref_wire_d0
+* sequencer flop outputs
 * data: WD takes BIT during cycle 6 only
-Vwd WD 0 pwl(0 {vnb} {6*tp} {vnb} {6*tp+50p} {vb} {7*tp} {vb} {7*tp+50p} {vnb})
-Vwcs WCS 0 pwl(0 0 {tp} 0 {tp+30p} {vdd} {tp+th} {vdd} {tp+th+30p} 0
-+ {6*tp} 0 {6*tp+30p} {vdd} {6*tp+th} {vdd} {6*tp+th+30p} 0
-+ {11*tp} 0 {11*tp+30p} {vdd} {11*tp+th} {vdd} {11*tp+th+30p} 0)
-* the other columns' write bitline: BIT while cell 0 is written, the opposite before and after
-Vwblx WBLX 0 pwl(0 {vnb} {6*tp+th} {vnb} {6*tp+th+50p} {vb} {11*tp+th} {vb} {11*tp+th+50p} {vnb})
-Vwwlo WWLO 0 pwl(0 0 {2*tp} 0 {2*tp+50p} {vdd} {5*tp} {vdd} {5*tp+50p} 0)
-Vwwl0 WWL0 0 pwl(0 0 {7*tp} 0 {7*tp+50p} {vdd} {10*tp} {vdd} {10*tp+50p} 0)
-* this half
-Vrwl0 RWL0 0 pwl(0 0 {tr} 0 {tr+50p} {vdd} {tr+2*tp} {vdd} {tr+2*tp+50p} 0)
-Vpre PRE_N 0 pwl(0 0 {tr} 0 {tr+50p} {vdd} {tr+2*tp} {vdd} {tr+2*tp+50p} 0)
-Vsae SAE_IN 0 pwl(0 0 {tr+tp} 0 {tr+tp+30p} {vdd} {tr+2*tp} {vdd} {tr+2*tp+30p} 0)
-Xbsae SAE_IN SAE_E VDD 0 ctl_buf
-Csae_e SAE_E 0 28.8f
+Vswd S_WD 0 pwl(0 {vnb} {6*tp+tq} {vnb} {6*tp+tq+30p} {vb} {7*tp+tq} {vb} {7*tp+tq+30p} {vnb})
+* falling-edge word select: WCS = WSW and CLK in cycles 1, 6 and 11
+Vswsw S_WSW 0 pwl(0 0 {th+tq} 0 {th+tq+30p} {vdd} {tp+th+tq} {vdd} {tp+th+tq+30p} 0
++ {5*tp+th+tq} 0 {5*tp+th+tq+30p} {vdd} {6*tp+th+tq} {vdd} {6*tp+th+tq+30p} 0
++ {10*tp+th+tq} 0 {10*tp+th+tq+30p} {vdd} {11*tp+th+tq} {vdd} {11*tp+th+tq+30p} 0)
+* write wordlines: WEN from edge 2 to 5 (rows 1..19) and 7 to 10 (row 0)
+Vswen S_WEN 0 pwl(0 0 {2*tp+tq} 0 {2*tp+tq+30p} {vdd} {5*tp+tq} {vdd} {5*tp+tq+30p} 0
++ {7*tp+tq} 0 {7*tp+tq+30p} {vdd} {10*tp+tq} {vdd} {10*tp+tq+30p} 0)
+Vswselx S_WSELX 0 pwl(0 0 {tp+tq} 0 {tp+tq+30p} {vdd} {6*tp+tq} {vdd} {6*tp+tq+30p} 0)
+Vswsel0 S_WSEL0 0 pwl(0 0 {6*tp+tq} 0 {6*tp+tq+30p} {vdd} {11*tp+tq} {vdd} {11*tp+tq+30p} 0)
+* this half's read: REN and PRE_N from E4 to E6, SAE from E5 to E6, row 0 selected from E0
+Vsren S_REN 0 pwl(0 0 {tr+tq} 0 {tr+tq+30p} {vdd} {tr+2*tp+tq} {vdd} {tr+2*tp+tq+30p} 0)
+Vsrsel0 S_RSEL0 0 pwl(0 0 {tr-4*tp+tq} 0 {tr-4*tp+tq+30p} {vdd})
+Vspre S_PRE_N 0 pwl(0 0 {tr+tq} 0 {tr+tq+30p} {vdd} {tr+2*tp+tq} {vdd} {tr+2*tp+tq+30p} 0)
+Vssae S_SAE 0 pwl(0 0 {tr+tp+tq} 0 {tr+tp+tq+30p} {vdd} {tr+2*tp+tq} {vdd} {tr+2*tp+tq+30p} 0)
+* the other half: reads 4 cycles before this half (its next read, 4 cycles after, comes
+* after this run's end)
+Vsreno S_REN_O 0 pwl(0 0 {tr-4*tp+tq} 0 {tr-4*tp+tq+30p} {vdd} {tr-2*tp+tq} {vdd} {tr-2*tp+tq+30p} 0)
+Vsrsel0o S_RSEL0_O 0 pwl(0 0 {tr-8*tp+tq} 0 {tr-8*tp+tq+30p} {vdd})
+Vspreo S_PRE_N_O 0 pwl(0 0 {tr-4*tp+tq} 0 {tr-4*tp+tq+30p} {vdd} {tr-2*tp+tq} {vdd} {tr-2*tp+tq+30p} 0)
+Vssaeo S_SAE_O 0 pwl(0 0 {tr-3*tp+tq} 0 {tr-3*tp+tq+30p} {vdd} {tr-2*tp+tq} {vdd} {tr-2*tp+tq+30p} 0)
+* drivers and lines of this half
+Xwd S_WD WD VDD 0 wd_line_d1
+Xwcs S_WSW CLK WCS VDD 0 wcs_line_d1
+Xwwl0 S_WSEL0 S_WEN WWL0 VDD 0 wwl_line_d1
+Xwwlx S_WSELX S_WEN WWLO VDD 0 wwl_rows19_d1
+Xrwl0 S_RSEL0 S_REN RWL0 VDD 0 rwl_line_d1
+Xrwlx 0 S_REN RWLO VDD 0 rwl_rows19_d1
+Xpre S_PRE_N PRE_N VDD 0 pre_n_line_d1
+Xsae S_SAE SAE_E VDD 0 sae_line_d1
+* RCS held low by its buffer: the RD driver is not judged here
+Xrcs 0 RCS VDD 0 ctl_buf
 * ammeters: the half's 40 StrongARMs (Vm*), this column's alone (Vm*1)
 Vmsae SAE_E SAE_L 0
 Vmsae1 SAE_L SAE_D 0
 Vmvref VREF_E VREF_L 0
 Vmvref1 VREF_L VREF_D 0
-Vrcs RCS 0 0
-Vrwlo RWLO 0 0
 Crd RD 0 30f
 Xcol PRE_N SAE_D VREF_D RCS RD WD WCS RBL WBL Q
 + RWL0 RWLO RWLO RWLO RWLO RWLO RWLO RWLO RWLO RWLO RWLO RWLO RWLO RWLO RWLO RWLO RWLO RWLO RWLO RWLO
 + WWL0 WWLO WWLO WWLO WWLO WWLO WWLO WWLO WWLO WWLO WWLO WWLO WWLO WWLO WWLO WWLO WWLO WWLO WWLO WWLO
 + VDD 0 column
-Xle PRE_N SAE_L VREF_L RWL0 WWL0 WBLX VDD 0 sense_half39
-* the other half: reads 4 cycles before this half (its next read, 4 cycles after, comes
-* after this run's end)
-Vrwlo0 RWL0_O 0 pwl(0 0 {tr-4*tp} 0 {tr-4*tp+50p} {vdd} {tr-2*tp} {vdd} {tr-2*tp+50p} 0)
-Vpreo PRE_N_O 0 pwl(0 0 {tr-4*tp} 0 {tr-4*tp+50p} {vdd} {tr-2*tp} {vdd} {tr-2*tp+50p} 0)
-Vsaeo SAE_IN_O 0 pwl(0 0 {tr-3*tp} 0 {tr-3*tp+30p} {vdd} {tr-2*tp} {vdd} {tr-2*tp+30p} 0)
-Xbsaeo SAE_IN_O SAE_O VDD 0 ctl_buf
-Csae_o SAE_O 0 28.8f
-Xlo PRE_N_O SAE_O VREF_O RWL0_O WWL0 WBLX VDD 0 sense_half40
-* defined start of the latches: this column's output latch opposite BIT, its data latch at 0
-.ic v(Q)={vnb} v(WBL)=0
+* the load columns' wordlines and write bitline: copies of this column's
+Erwlc RWLC 0 RWL0 0 1
+Ewwlc WWLC 0 WWL0 0 1
+Ewblc WBLC 0 WBL 0 1
+Xle PRE_N SAE_L VREF_L RWLC WWLC WBLC VDD 0 sense_col_x39
+* the other half: its read wordline, precharge and SAE
+Xrwlo S_RSEL0_O S_REN_O RWL0_O VDD 0 rwl_line_d0
+Erwlco RWLCO 0 RWL0_O 0 1
+Xpreo S_PRE_N_O PRE_N_O VDD 0 pre_n_line_d0
+Xsaeo S_SAE_O SAE_O VDD 0 sae_line_d0
+Xlo PRE_N_O SAE_O VREF_O RWLCO WWLC WBLC VDD 0 sense_col_x40
+* defined start of the latches: this column's output latch opposite BIT, its data latch at 0,
+* the other bit-9 columns' data latches (WD's load) at 0
+.ic v(Q)={vnb} v(WBL)=0 v(xwd.wbl)=0
 .control
 set num_threads=1
 save v(RBL) v(VREF_D) v(Q) v(SAE_E) v(xcol.xc0.sn) i(Vmsae) i(Vmsae1) i(Vmvref) i(Vmvref1)
-let tstop = tr + 2.5*tp
++ v(RWL0) v(PRE_N) v(WWL0)
+let tstop = tr + 2.5*tp + tq
 tran 100p $&tstop 0 2n
 let v05 = 0.05*vdd_v
 let v10 = 0.1*vdd_v
 let v50 = 0.5*vdd_v
 let v90 = 0.9*vdd_v
 let tlo = tr + 0.5*tp
+let tw = 9.5*tp
 meas tran t_sae0 when v(SAE_E)=$&v05 rise=1 from=$&tlo
 meas tran t_on when v(SAE_E)=$&v10 rise=1 from=$&tlo
+meas tran t_s50 when v(SAE_E)=$&v50 rise=1 from=$&tlo
 meas tran t_r90 when v(SAE_E)=$&v90 rise=1 from=$&tlo
 meas tran t_off when v(SAE_E)=$&v90 fall=1 from=$&tlo
 meas tran t_f50 when v(SAE_E)=$&v50 fall=1 from=$&tlo
+* this read's wordline and precharge release, and cell 0's write wordline falling
+meas tran t_rw10 when v(RWL0)=$&v10 rise=1 from=$&tr
+meas tran t_rw50 when v(RWL0)=$&v50 rise=1 from=$&tr
+meas tran t_rw90 when v(RWL0)=$&v90 rise=1 from=$&tr
+meas tran t_pr50 when v(PRE_N)=$&v50 rise=1 from=$&tr
+meas tran t_ww90 when v(WWL0)=$&v90 fall=1 from=$&tw
+meas tran t_ww10 when v(WWL0)=$&v10 fall=1 from=$&tw
 * RBL and VREF at sense-enable, before the StrongARMs' own edge kick (note 11) moves either
 let tsae = t_sae0 - 20p
 let tq0 = t_sae0 - 50p
@@ -138,6 +191,10 @@ if ok lt 0.5
   let margin = -abs(margin)
 end
 let rise = (t_r90 - t_on) * 1e12
+let rwl_rise = (t_rw90 - t_rw10) * 1e12
+let sae_after = (t_s50 - t_rw50) * 1e12
+let pre_after = (t_pr50 - t_rw50) * 1e12
+let wwl_fall = (t_ww10 - t_ww90) * 1e12
 let q_vref = qv * 1e15
 let q_vref1 = qv1 * 1e15
 let q_sae = qs * 1e15
@@ -149,6 +206,10 @@ echo "margin_mv = $&margin"
 echo "hold_mv = $&hold"
 echo "one_ok = $&ok"
 echo "sae_rise_ps = $&rise"
+echo "rwl_rise_ps = $&rwl_rise"
+echo "sae_after_rwl_ps = $&sae_after"
+echo "pre_after_rwl_ps = $&pre_after"
+echo "wwl_fall_ps = $&wwl_fall"
 echo "q_vref_fc = $&q_vref"
 echo "q_vref1_fc = $&q_vref1"
 echo "q_sae_fc = $&q_sae"

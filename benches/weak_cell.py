@@ -32,7 +32,8 @@ two kept reads' hold figures (as margin.py's hold0_mv, hold1_mv), the charge dra
 SAE in the weak one's read, and decisions_ok (the nominal latch's own decisions in the two kept
 reads; weak_ok needs it too).
 The code is picked by benches/trim_pick.py, as in benches/margin.py, and the reads are margin.py's
-deck (benches/retention.sp with the other 79 StrongARMs on VREF and SAE, review R10).
+deck (benches/retention.sp: the other 79 read paths as load copies, the IP's own drivers, reviews
+R10, R24, R25). rbl_weak_one_v and rbl_zero_v (RBL at SAE's start, V) are for the trim (R26).
 Runs ngspice itself on $SIGNOFF_HEADER and $SIGNOFF_NETLIST in $SIGNOFF_DIR (benches/ngrun.py); exits 1 when a simulation fails, a measure is missing or the fixture's sizes differ
 from cells/gc3t.spice.
 
@@ -139,7 +140,7 @@ def read_cells(bit, code, cells, fix_text, tag):
     body, n = re.subn(r"(?m)^\.ends column\s*$", "Crbl_wire RBL VSS 8.71f\nCwbl_wire WBL VSS 10.55f\n.ends column", body)
     if n != 1:
         fail("column: no single .ends column to add the extracted wire to")
-    deck = title + "\n" + ngrun.header() + fix_text + "\n" + body + "\n"
+    deck = title + "\n" + ngrun.header() + ngrun.fixtures(margin.FIXTURES) + fix_text + "\n" + body + "\n"
     v = ngrun.run("weak_cell", deck, "weak%d_%s" % (bit, tag))
     for k in margin.READ_KEYS:
         if k not in v:
@@ -174,8 +175,9 @@ def main():
     print("sn_mwup_v = %.3f" % ones[1]["sn_v"])
     print("sn_mwdown_v = %.3f" % ones[-1]["sn_v"])
     print("mw_dir = %d" % mw_dir)
-    print("rbl_weak_v = %.3f" % weak["rbl_v"])
-    print("rbl_zero_v = %.3f" % zero["rbl_v"])
+    # the weak one's and the zero's RBL at SAE, for the trim's window (review R26)
+    print("rbl_weak_one_v = %.4f" % weak["rbl_v"])
+    print("rbl_zero_v = %.4f" % zero["rbl_v"])
     print("vref_v = %.3f" % weak["vref_v"])
     print("sn_zero_v = %.3f" % zero["sn_v"])
     print("margin0_raw_mv = %.1f" % zero["margin_mv"])

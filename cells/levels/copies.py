@@ -18,8 +18,10 @@ KIT = "sky130_fd_pr__"
 
 # the nine load StrongARMs on each critical column's RBL in the macro (cells/levels/macro.py)
 COPIES = [("strongarm_x9", "strongarm", 9, "cells/strongarm.spice"),
-          # the column benches' other read paths: 39 on the bench column's half, 40 on the other
+          # the column benches' other read paths: 39 on the bench column's half (37 beside
+          # column_x3), 40 on the other
           ("sense_col_x39", "sense_col", 39, "cells/levels/sense_load.spice"),
+          ("sense_col_x37", "sense_col", 37, "cells/levels/sense_load.spice"),
           ("sense_col_x40", "sense_col", 40, "cells/levels/sense_load.spice")]
 
 

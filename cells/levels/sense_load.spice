@@ -1,13 +1,14 @@
 * sense_load: the other columns' read paths on VREF and SAE (review R10).
-* Every StrongARM a separate instance (m= reaches only some kit devices, note 02).
 * sense_col is one column's read path as the macro has it: precharge, StrongARM on its own
 * floating RBL, its outputs loaded by 1 fF each (a sense_latch input, as the macro's undrawn
 * columns; the latch itself draws nothing from VREF or SAE), and one gain cell (row 0) on RBL;
-* the other 19 cells and the drawn column's RBL wire are RBL's capacitor. Its cell shares RWL,
-* WWL and WBL with the bench's column, so every column stores and reads the bit the bench reads
-* (all ones or all zeros, as note 33's patterns).
-* sense_half39: the 39 other columns of the bench column's half (same PRE_N, RWL, SAE).
-* sense_half40: the 40 columns of the other half (its own PRE_N, RWL, SAE, 4 cycles apart).
+* the other 19 cells and the drawn column's RBL wire are RBL's capacitor. The benches give its
+* RWL, WWL and WBL copies of the bench column's (E sources; their gate load is on the wordline
+* ladder, cells/levels/drives.spice), so every column stores and reads the bench's bit.
+* The column benches carry the 39 (37) and 40 columns of the two halves as load copies,
+* sense_col_x39 (x37) and sense_col_x40 (cells/levels/load_copies.spice, review R24);
+* sense_half39 and sense_half40 hold them as separate instances (each StrongARM its own, note
+* 02), which benches/load_eq_col.sp compares with the copies.
 * Probes: xNAME.xoK.rbl (K = 1..40).
 .subckt sense_col PRE_N SAE VREF RWL WWL WBL VDD VSS
 Xpre PRE_N RBL VDD rbl_precharge

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Wire loads and gate loads shared by the generated levels (macro.py, power.py).
+"""Wire loads and gate loads shared by the generated levels (macro.py, power.py, drives.py).
 
 The column is drawn (layout/column.py) at a 3.84 um pitch. A drawn column instance carries its
 own wire in its extraction; an undrawn column (a gate load or a schematic StrongARM in the
@@ -39,3 +39,25 @@ def loads():
             name, val = line.split()[:2]
             vals[name] = float(val)
     return vals
+
+
+def wordline_ladder(kind, rname, nname, near, far, end_cols=0, n=1, vss="VSS"):
+    """The wordline wire of the critical column (as macro.py writes it): from the driver's output
+    NEAR at column 0 to column 39's port FAR, 10 segments of 4 columns; each of the first 9 ends
+    in 4 columns' gate load and wire (KIND "RWL" or "WWL", tables/out/loads.txt); the last
+    segment ends at FAR, where the drawn columns bring their own and END_COLS undrawn columns
+    get theirs. N identical lines driven alike as one copy: R / N and C * N. Element names
+    R<rname>_<s>, C<rname>_<s>, inner nodes <nname>_<s>. Returns the netlist lines."""
+    cg = loads()[kind.lower()] + COLUMN_WIRE_F[kind]
+    seg_r = 4 * PITCH_UM * R_PER_UM / n
+    out = []
+    prev = near
+    for s in range(1, 11):
+        node = far if s == 10 else f"{nname}_{s}"
+        out.append(f"R{rname}_{s} {prev} {node} {seg_r:.4g}")
+        if s < 10:
+            out.append(f"C{rname}_{s} {node} {vss} {4 * cg * n:.4g}")
+        prev = node
+    if end_cols:
+        out.append(f"C{rname}_end {far} {vss} {end_cols * cg * n:.4g}")
+    return out
