@@ -13,7 +13,8 @@ margin bench's read on the extraction of column_x3, whose RBLs couple to their n
   3. Two reads of benches/neighbour.sp at that code after one line of hold (152 cycles), the
      three cells 0 preloaded with those levels: a zero in the middle between two ones, and a one
      in the middle between two zeros; WBL opposite the middle's bit, the output latches opposite
-     their expected bits (R12), 37 + 40 more StrongARMs on VREF (R10).
+     their expected bits (R12), 37 + 40 more read paths on VREF as load copies (R10, R24),
+     every line through the IP's own drivers (R25).
 Prints margin_mv (the middle column's smaller side over both patterns; negative on a wrong
 decision), margin0_mv, margin1_mv, hold0_mv, hold1_mv, decisions_ok (the middle's two
 decisions), sides_ok (the neighbours' four), code, window_lo, window_hi, the bitlines and VREF at
@@ -58,15 +59,17 @@ def deck(bit, code, wonly, preload=None):
         if n != 1:
             fail("benches/neighbour.sp: no single .param %s line" % name)
     if wonly:
-        # a write run: the load columns sit on their own ideal wordline and bitline sources and
-        # act only on VREF and SAE, which a write does not use
+        # a write run: the load columns act only on VREF, SAE and PRE_N, which a write does not
+        # use (their wordlines are copies, their gate loads on the ladders)
         body = margin.without_loads(body, "benches/neighbour.sp", fail)
     if preload is not None:
+        # column_x3's cells 0, and the load columns' (the middle's level: they store its bit)
         ic = ".ic " + " ".join("v(xnb.xk%d.xc0.sn)=%.4f" % (k, v) for k, v in enumerate(preload))
+        ic += " v(xle.c_sn)=%.4f v(xlo.c_sn)=%.4f" % (preload[1], preload[1])
         body, n = re.subn(r"^\*PRELOAD$", ic, body, flags=re.M)
         if n != 1:
             fail("benches/neighbour.sp: no single *PRELOAD line")
-    return probes(title + "\n" + ngrun.header() + ngrun.inline(body) + "\n")
+    return probes(title + "\n" + ngrun.header() + ngrun.fixtures(margin.FIXTURES) + ngrun.inline(body) + "\n")
 
 
 def write(bit, code):

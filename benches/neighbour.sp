@@ -6,18 +6,21 @@ poplar-line neighbour coupling: the middle of three drawn columns read between o
 * column_x3 shares WD, WCS and the wordlines between its columns, so one row holds one bit in
 * all three: cell 0's three levels are preloaded (.ic) from write runs of this deck (WONLY = 1,
 * all three columns written with one bit through the data latch, as retention.sp).
-* Schedule of a read run (WONLY = 0; ideal edges, except SAE):
+* Loads and drives as in retention.sp (reviews R10, R24, R25): 37 more columns' read paths on
+* this half, 40 on the other, as load copies (sense_col_x37, sense_col_x40) whose RWL, WWL and
+* WBL copy column_x3's (the middle's WBL; in a read run their cell 0 is preloaded with the
+* middle's level); every line through the IP's own drivers with the macro's wire, the lines of
+* a half with three drawn columns (cells/levels/drives.spice, suffix _d3); ideal sources only
+* at the macro's ports and the sequencer's flop outputs, TQ after their edge.
+* Schedule of a read run (WONLY = 0; edge k at k*tp, the flop outputs TQ later):
 *   t = 0        cell 0 preloaded: the middle at its written level with WBL opposite, the
 *                neighbours at theirs with WBL equal; WBL opposite the middle's bit throughout,
 *                so cell 0 holds 10 cycles longer than in retention.sp (from 0, not edge 10)
 *   cycles 1..4  the data latches take the opposite of BIT and cells 1..19 are written with it
-*   read at 10 cycles + THOLD, as retention.sp: precharge off and RWL0 on at E4, SAE's buffer
-*   input at E5, RWL0 off at E6; the other half reads 4 cycles before
-*   (and 4 after, beyond the run's end).
-* A write run stops at 13 cycles: cell 0 written at edges 7..10 with BIT, WBL opposite at 11.
-* On VREF and SAE (review R10): 37 more columns' read paths on this half, 40 on the other
-* (cells/levels/sense_load.spice), each StrongARM its own instance, storing BIT as in
-* retention.sp; each half's SAE from ctl_buf over 28.8 fF of wire.
+*   read at 10 cycles + THOLD, as retention.sp: PRE_N and REN from E4, SAE from E5, both to
+*   E6; the other half reads 4 cycles before (and 4 after, beyond the run's end).
+* A write run stops at 13 cycles: cell 0 written at edges 7..10 with BIT, WBL opposite at 11;
+* it leaves out the load columns (benches/neighbour.py).
 * The output latches start opposite their expected bits (review R12).
 * Prints, read run (SAE's start is its 5 % crossing; "SAE high" from 10 % rising to 90 % falling):
 *   margin_mv  middle: VREF - RBL for a one, RBL - VREF for a zero, 20 ps before SAE's start;
@@ -38,61 +41,28 @@ poplar-line neighbour coupling: the middle of three drawn columns read between o
 .param vnb={vdd*(1-bit)}
 * WD in cycle 6: BIT in a write run, the opposite in a read run
 .param vw={wonly*vb+(1-wonly)*vnb}
+.param tcq=0.95n
+.param tq={tcq+10p}
 .csparam tr={tr}
 .csparam tp={tp}
+.csparam tq={tq}
 .csparam bit={bit}
 .csparam wonly={wonly}
 .csparam vdd_v={vdd}
 .include $ROOT/cells/levels/column.spice
 .include $ROOT/cells/levels/column_x3.spice
 .include $ROOT/cells/levels/sense_ref.spice
-.include $ROOT/cells/levels/sense_load.spice
-* the 37 other columns of column_x3's half
-.subckt sense_half37 PRE_N SAE VREF RWL WWL WBL VDD VSS
-Xo1 PRE_N SAE VREF RWL WWL WBL VDD VSS sense_col
-Xo2 PRE_N SAE VREF RWL WWL WBL VDD VSS sense_col
-Xo3 PRE_N SAE VREF RWL WWL WBL VDD VSS sense_col
-Xo4 PRE_N SAE VREF RWL WWL WBL VDD VSS sense_col
-Xo5 PRE_N SAE VREF RWL WWL WBL VDD VSS sense_col
-Xo6 PRE_N SAE VREF RWL WWL WBL VDD VSS sense_col
-Xo7 PRE_N SAE VREF RWL WWL WBL VDD VSS sense_col
-Xo8 PRE_N SAE VREF RWL WWL WBL VDD VSS sense_col
-Xo9 PRE_N SAE VREF RWL WWL WBL VDD VSS sense_col
-Xo10 PRE_N SAE VREF RWL WWL WBL VDD VSS sense_col
-Xo11 PRE_N SAE VREF RWL WWL WBL VDD VSS sense_col
-Xo12 PRE_N SAE VREF RWL WWL WBL VDD VSS sense_col
-Xo13 PRE_N SAE VREF RWL WWL WBL VDD VSS sense_col
-Xo14 PRE_N SAE VREF RWL WWL WBL VDD VSS sense_col
-Xo15 PRE_N SAE VREF RWL WWL WBL VDD VSS sense_col
-Xo16 PRE_N SAE VREF RWL WWL WBL VDD VSS sense_col
-Xo17 PRE_N SAE VREF RWL WWL WBL VDD VSS sense_col
-Xo18 PRE_N SAE VREF RWL WWL WBL VDD VSS sense_col
-Xo19 PRE_N SAE VREF RWL WWL WBL VDD VSS sense_col
-Xo20 PRE_N SAE VREF RWL WWL WBL VDD VSS sense_col
-Xo21 PRE_N SAE VREF RWL WWL WBL VDD VSS sense_col
-Xo22 PRE_N SAE VREF RWL WWL WBL VDD VSS sense_col
-Xo23 PRE_N SAE VREF RWL WWL WBL VDD VSS sense_col
-Xo24 PRE_N SAE VREF RWL WWL WBL VDD VSS sense_col
-Xo25 PRE_N SAE VREF RWL WWL WBL VDD VSS sense_col
-Xo26 PRE_N SAE VREF RWL WWL WBL VDD VSS sense_col
-Xo27 PRE_N SAE VREF RWL WWL WBL VDD VSS sense_col
-Xo28 PRE_N SAE VREF RWL WWL WBL VDD VSS sense_col
-Xo29 PRE_N SAE VREF RWL WWL WBL VDD VSS sense_col
-Xo30 PRE_N SAE VREF RWL WWL WBL VDD VSS sense_col
-Xo31 PRE_N SAE VREF RWL WWL WBL VDD VSS sense_col
-Xo32 PRE_N SAE VREF RWL WWL WBL VDD VSS sense_col
-Xo33 PRE_N SAE VREF RWL WWL WBL VDD VSS sense_col
-Xo34 PRE_N SAE VREF RWL WWL WBL VDD VSS sense_col
-Xo35 PRE_N SAE VREF RWL WWL WBL VDD VSS sense_col
-Xo36 PRE_N SAE VREF RWL WWL WBL VDD VSS sense_col
-Xo37 PRE_N SAE VREF RWL WWL WBL VDD VSS sense_col
-.ends sense_half37
+.include $ROOT/cells/levels/load_copies.spice
+.include $ROOT/cells/levels/drives.spice
 * time step of the read run (note 42): up to 2 ns in the quiet hold, a breakpoint every 50 ps
 * over the other half's sense and over this one to the run's end (these sources' corners)
-Vgrid GRID 0 pulse(0 1m {tr-3*tp-100p} 50p 50p 50p 200p 31)
+Vgrid GRID 0 pulse(0 1m {tr-3*tp+tq-100p} 50p 50p 50p 200p 31)
 Rgrid GRID 0 1meg
-Vgrid2 GRID2 0 pulse(0 1m {tr+tp-100p} 50p 50p 50p 200p 38)
+Vgrid2 GRID2 0 pulse(0 1m {tr+tp+tq-100p} 50p 50p 50p 200p 38)
 Rgrid2 GRID2 0 1meg
+Vgrid3 GRID3 0 pulse(0 1m {tr+tq-100p} 50p 50p 50p 200p 6)
+Rgrid3 GRID3 0 1meg
+* ports
 VDD VDD 0 {vdd}
 Vt0 T0 0 {vdd*(code-2*floor(code/2))}
 Vt1 T1 0 {vdd*(floor(code/2)-2*floor(code/4))}
@@ -100,50 +70,72 @@ Vt2 T2 0 {vdd*(floor(code/4)-2*floor(code/8))}
 Vt3 T3 0 {vdd*(floor(code/8)-2*floor(code/16))}
 Vt4 T4 0 {vdd*floor(code/16)}
 Ib VDD IBIAS 10u
+* CLK as the macro's, through the writes (12 cycles)
+Vclk CLK 0 pulse(0 {vdd} {tp-15p} 30p 30p {th-30p} {tp} 12)
 Xref T0 T1 T2 T3 T4 IBIAS VREF VDD 0 sense_ref
 * VREF feed to each half, as the macro
 Rvref_e VREF VREF_E 150
 Cvref_e VREF_E 0 12f
+Xvw_e VREF_E 0 vref_wire_d3
 Rvref_o VREF VREF_O 150
 Cvref_o VREF_O 0 12f
+Xvw_o VREF_O 0 vref_wire_d0
+* sequencer flop outputs
 * data: WD takes VW during cycle 6 only
-Vwd WD 0 pwl(0 {vnb} {6*tp} {vnb} {6*tp+50p} {vw} {7*tp} {vw} {7*tp+50p} {vnb})
-Vwcs WCS 0 pwl(0 0 {tp} 0 {tp+30p} {vdd} {tp+th} {vdd} {tp+th+30p} 0
-+ {6*tp} 0 {6*tp+30p} {vdd} {6*tp+th} {vdd} {6*tp+th+30p} 0
-+ {11*tp} 0 {11*tp+30p} {vdd} {11*tp+th} {vdd} {11*tp+th+30p} 0)
-* the load columns' write bitline: BIT while their cell 0 is written, the opposite before and after
-Vwblx WBLX 0 pwl(0 {vnb} {6*tp+th} {vnb} {6*tp+th+50p} {vb} {11*tp+th} {vb} {11*tp+th+50p} {vnb})
-Vwwlo WWLO 0 pwl(0 0 {2*tp} 0 {2*tp+50p} {vdd} {5*tp} {vdd} {5*tp+50p} 0)
-* cell 0: column_x3's only in a write run; the load columns' in both
-Vwwl0 WWL0 0 pwl(0 0 {7*tp} 0 {7*tp+50p} {vdd*wonly} {10*tp} {vdd*wonly} {10*tp+50p} 0)
-Vwwl0l WWL0L 0 pwl(0 0 {7*tp} 0 {7*tp+50p} {vdd} {10*tp} {vdd} {10*tp+50p} 0)
-* this half
-Vrwl0 RWL0 0 pwl(0 0 {tr} 0 {tr+50p} {vdd} {tr+2*tp} {vdd} {tr+2*tp+50p} 0)
-Vpre PRE_N 0 pwl(0 0 {tr} 0 {tr+50p} {vdd} {tr+2*tp} {vdd} {tr+2*tp+50p} 0)
-Vsae SAE_IN 0 pwl(0 0 {tr+tp} 0 {tr+tp+30p} {vdd} {tr+2*tp} {vdd} {tr+2*tp+30p} 0)
-Xbsae SAE_IN SAE_E VDD 0 ctl_buf
-Csae_e SAE_E 0 28.8f
-Vrcs RCS 0 0
-Vrwlo RWLO 0 0
+Vswd S_WD 0 pwl(0 {vnb} {6*tp+tq} {vnb} {6*tp+tq+30p} {vw} {7*tp+tq} {vw} {7*tp+tq+30p} {vnb})
+* falling-edge word select: WCS = WSW and CLK in cycles 1, 6 and 11
+Vswsw S_WSW 0 pwl(0 0 {th+tq} 0 {th+tq+30p} {vdd} {tp+th+tq} {vdd} {tp+th+tq+30p} 0
++ {5*tp+th+tq} 0 {5*tp+th+tq+30p} {vdd} {6*tp+th+tq} {vdd} {6*tp+th+tq+30p} 0
++ {10*tp+th+tq} 0 {10*tp+th+tq+30p} {vdd} {11*tp+th+tq} {vdd} {11*tp+th+tq+30p} 0)
+* write wordlines: WEN from edge 2 to 5 (rows 1..19) and 7 to 10 (row 0, selected in a write run)
+Vswen S_WEN 0 pwl(0 0 {2*tp+tq} 0 {2*tp+tq+30p} {vdd} {5*tp+tq} {vdd} {5*tp+tq+30p} 0
++ {7*tp+tq} 0 {7*tp+tq+30p} {vdd} {10*tp+tq} {vdd} {10*tp+tq+30p} 0)
+Vswselx S_WSELX 0 pwl(0 0 {tp+tq} 0 {tp+tq+30p} {vdd} {6*tp+tq} {vdd} {6*tp+tq+30p} 0)
+Vswsel0 S_WSEL0 0 pwl(0 0 {6*tp+tq} 0 {6*tp+tq+30p} {vdd*wonly} {11*tp+tq} {vdd*wonly} {11*tp+tq+30p} 0)
+* this half's read: REN and PRE_N from E4 to E6, SAE from E5 to E6, row 0 selected from E0
+Vsren S_REN 0 pwl(0 0 {tr+tq} 0 {tr+tq+30p} {vdd} {tr+2*tp+tq} {vdd} {tr+2*tp+tq+30p} 0)
+Vsrsel0 S_RSEL0 0 pwl(0 0 {tr-4*tp+tq} 0 {tr-4*tp+tq+30p} {vdd})
+Vspre S_PRE_N 0 pwl(0 0 {tr+tq} 0 {tr+tq+30p} {vdd} {tr+2*tp+tq} {vdd} {tr+2*tp+tq+30p} 0)
+Vssae S_SAE 0 pwl(0 0 {tr+tp+tq} 0 {tr+tp+tq+30p} {vdd} {tr+2*tp+tq} {vdd} {tr+2*tp+tq+30p} 0)
+* the other half: reads 4 cycles before this half (its next read, 4 cycles after, comes
+* after this run's end)
+Vsreno S_REN_O 0 pwl(0 0 {tr-4*tp+tq} 0 {tr-4*tp+tq+30p} {vdd} {tr-2*tp+tq} {vdd} {tr-2*tp+tq+30p} 0)
+Vsrsel0o S_RSEL0_O 0 pwl(0 0 {tr-8*tp+tq} 0 {tr-8*tp+tq+30p} {vdd})
+Vspreo S_PRE_N_O 0 pwl(0 0 {tr-4*tp+tq} 0 {tr-4*tp+tq+30p} {vdd} {tr-2*tp+tq} {vdd} {tr-2*tp+tq+30p} 0)
+Vssaeo S_SAE_O 0 pwl(0 0 {tr-3*tp+tq} 0 {tr-3*tp+tq+30p} {vdd} {tr-2*tp+tq} {vdd} {tr-2*tp+tq+30p} 0)
+* drivers and lines of this half
+Xwd S_WD WD VDD 0 wd_line_d3
+Xwcs S_WSW CLK WCS VDD 0 wcs_line_d3
+Xwwl0 S_WSEL0 S_WEN WWL0 VDD 0 wwl_line_d3
+Xwwlx S_WSELX S_WEN WWLO VDD 0 wwl_rows19_d3
+Xrwl0 S_RSEL0 S_REN RWL0 VDD 0 rwl_line_d3
+Xrwlx 0 S_REN RWLO VDD 0 rwl_rows19_d3
+Xpre S_PRE_N PRE_N VDD 0 pre_n_line_d3
+Xsae S_SAE SAE_E VDD 0 sae_line_d3
+* RCS held low by its buffer: the RD drivers are not judged here
+Xrcs 0 RCS VDD 0 ctl_buf
 Crd RD 0 30f
 Xnb PRE_N SAE_E VREF_E RCS RD WD WCS RBL_0 WBL_0 Q_0 RBL_1 WBL_1 Q_1 RBL_2 WBL_2 Q_2
 + RWL0 RWLO RWLO RWLO RWLO RWLO RWLO RWLO RWLO RWLO RWLO RWLO RWLO RWLO RWLO RWLO RWLO RWLO RWLO RWLO
 + WWL0 WWLO WWLO WWLO WWLO WWLO WWLO WWLO WWLO WWLO WWLO WWLO WWLO WWLO WWLO WWLO WWLO WWLO WWLO WWLO
 + VDD 0 column_x3
-Xle PRE_N SAE_E VREF_E RWL0 WWL0L WBLX VDD 0 sense_half37
-* the other half: reads 4 cycles before this half (its next read, 4 cycles after, comes
-* after this run's end)
-Vrwlo0 RWL0_O 0 pwl(0 0 {tr-4*tp} 0 {tr-4*tp+50p} {vdd} {tr-2*tp} {vdd} {tr-2*tp+50p} 0)
-Vpreo PRE_N_O 0 pwl(0 0 {tr-4*tp} 0 {tr-4*tp+50p} {vdd} {tr-2*tp} {vdd} {tr-2*tp+50p} 0)
-Vsaeo SAE_IN_O 0 pwl(0 0 {tr-3*tp} 0 {tr-3*tp+30p} {vdd} {tr-2*tp} {vdd} {tr-2*tp+30p} 0)
-Xbsaeo SAE_IN_O SAE_O VDD 0 ctl_buf
-Csae_o SAE_O 0 28.8f
-Xlo PRE_N_O SAE_O VREF_O RWL0_O WWL0L WBLX VDD 0 sense_half40
+* the load columns' wordlines and write bitline: copies of column_x3's (the middle's WBL)
+Erwlc RWLC 0 RWL0 0 1
+Ewwlc WWLC 0 WWL0 0 1
+Ewblc WBLC 0 WBL_1 0 1
+Xle PRE_N SAE_E VREF_E RWLC WWLC WBLC VDD 0 sense_col_x37
+* the other half: its read wordline, precharge and SAE
+Xrwlo S_RSEL0_O S_REN_O RWL0_O VDD 0 rwl_line_d0
+Erwlco RWLCO 0 RWL0_O 0 1
+Xpreo S_PRE_N_O PRE_N_O VDD 0 pre_n_line_d0
+Xsaeo S_SAE_O SAE_O VDD 0 sae_line_d0
+Xlo PRE_N_O SAE_O VREF_O RWLCO WWLC WBLC VDD 0 sense_col_x40
 * defined start of every latch: the three output latches opposite their bits, WBL at the
-* opposite of BIT in a read run (0 in a write run)
-.ic v(Q_1)={vnb} v(Q_0)={vb} v(Q_2)={vb}
+* opposite of BIT in a read run (0 in a write run), the other bit-9 columns' data latches at 0
+.ic v(Q_1)={vnb} v(Q_0)={vb} v(Q_2)={vb} v(xwd.wbl)=0
 .ic v(WBL_0)={vnb*(1-wonly)} v(WBL_1)={vnb*(1-wonly)} v(WBL_2)={vnb*(1-wonly)}
-* cell 0 preload of a read run (benches/neighbour.py writes this line)
+* cell 0 preload of a read run, column_x3's and the load columns' (benches/neighbour.py writes
+* this line)
 *PRELOAD
 .control
 set num_threads=1
@@ -171,7 +163,7 @@ if wonly gt 0.5
   echo "wbl_opp_v = $&wbl_opp_v"
 else
   save v(RBL_0) v(RBL_1) v(RBL_2) v(VREF_E) v(Q_0) v(Q_1) v(Q_2) v(SAE_E) v(xnb.xk1.xc0.sn)
-  let tstop = tr + 2.5*tp
+  let tstop = tr + 2.5*tp + tq
   tran 100p $&tstop 0 2n
   let v05 = 0.05*vdd_v
   let v10 = 0.1*vdd_v
