@@ -8,84 +8,126 @@ poplar-line cell bench: one column's gain cells, write one and zero, hold, read
 *   full VDD across it (its source pulled to VSS), and the selected zero's SN is pulled up by
 *   MW's leakage from a high WBL. Off currents are tens of pA even at ff 85 C, so most of this
 *   RBL's fall is the selected cell's node X sharing its charge with RBL as RWL0 rises.
-* Ideal sources for WWL/WBL/RWL; RBL precharged to VDD by an ideal switch that opens as RWL0
-* rises (the precharge turns off at the same edge, E4) and floats for 5 ns (E4..E5).
-* RBL load besides the 20 MR drains in the cells (about 5.6 fF small-signal): crbl = 12 fF (wire
-*   about 30 um of met1 at about 0.2 fF/um = 6 fF, the StrongARM input gate about 4 fF, the
-*   precharge PMOS drain about 2 fF); about 18 fF in all.
-* Timing: rows 1..19 written 1..16 ns, row 0 written 20..35 ns (15 ns, WWL high E4..E7),
-*   WBLs flip to the hold level at 37 ns, tw = 38 ns: SN of the one right after its write.
-*   tr = tw + thold: RWL0 rises (200 ps), RBL floats; SAE at tr + 5 ns.
+* Drives as the column benches (benches/retention.sp, review R25): each WBL from its data latch
+*   (wbl_latch; WD through ctl_buf and the macro's WD wire, WCS through wl_driver from WSW and
+*   CLK), the wordlines through wl_driver and the critical column's wire RC, RBL precharged by
+*   rbl_precharge from PRE_N through ctl_buf (cells/levels/drives.spice, lines of a half with two
+*   columns held, _d2). Ideal sources only at the macro's ports and at the sequencer's flop
+*   outputs, TQ after their edge (edge k at k*tp).
+* RBL load besides the 20 cells and the precharge: a StrongARM's input (SAE held low) and
+*   crbl, the drawn column's RBL wire (8.71 fF, its extraction).
+* Timing: the data latches take the rows 1..19 level in cycle 1, rows 1..19 written from edge 2
+*   to 5, row 0's level in cycle 6, row 0 written from edge 7 to 10, the hold level in cycle 11;
+*   tw = 12 cycles: SN of the one right after its write. tr = tw + thold: PRE_N and RWL0's
+*   REN from edge tr (RBL floats from PRE_N's rise), SAE's flop output one cycle later (tsae).
 * Prints: sn_one_v, droop_mv, rbl_one_drop_mv, rbl_zero_drop_mv, and sn_one_read_v, sn_zero_read_v.
+.param fclk=200e6
+.param tp={1/fclk}
+.param th={0.45*tp}
 .param thold=0.76u
-.param crbl=12f
-.param tw=38n
+.param crbl=8.71f
+.param tcq=0.95n
+.param tq={tcq+10p}
+.param tw={12*tp}
+.param tr={tw+thold}
 .csparam thold={thold}
 .csparam tw={tw}
+.csparam tp={tp}
+.csparam tq={tq}
 .csparam vddc={vdd}
+.include $ROOT/cells/levels/drives.spice
 
 Vdd VDD 0 {vdd}
-* row 0 and rows 1..19 write wordlines, row 0 read wordline; unselected RWLs at 0
-Vwwlu WWLU 0 PWL(0 0 1n 0 1.1n {vdd} 16n {vdd} 16.1n 0)
-Vwwl0 WWL0 0 PWL(0 0 20n 0 20.1n {vdd} 35n {vdd} 35.1n 0)
-Vrwl0 RWL0 0 PWL(0 0 {tw+thold} 0 {tw+thold+200p} {vdd})
-* write bitlines
-Vwbla WBLA 0 PWL(0 0 18n 0 18.1n {vdd} 37n {vdd} 37.1n 0)
-Vwblb WBLB 0 PWL(0 {vdd} 18n {vdd} 18.1n 0 37n 0 37.1n {vdd})
-* ideal precharge: closed until tr, then open
-Vpre PRE 0 PWL(0 1 {tw+thold} 1 {tw+thold+10p} 0)
-.model swpre sw vt=0.5 vh=0.1 ron=100 roff=1e15
-Spa RBLA VDD PRE 0 swpre
-Spb RBLB VDD PRE 0 swpre
+* CLK as the macro's, through the writes (12 cycles)
+Vclk CLK 0 pulse(0 {vdd} {tp-15p} 30p 30p {th-30p} {tp} 12)
+* sequencer flop outputs
+* data: A takes 1 in cycle 6 only, B 0 in cycle 6 only
+Vswda S_WDA 0 pwl(0 0 {6*tp+tq} 0 {6*tp+tq+30p} {vdd} {7*tp+tq} {vdd} {7*tp+tq+30p} 0)
+Vswdb S_WDB 0 pwl(0 {vdd} {6*tp+tq} {vdd} {6*tp+tq+30p} 0 {7*tp+tq} 0 {7*tp+tq+30p} {vdd})
+* falling-edge word select: WCS = WSW and CLK in cycles 1, 6 and 11
+Vswsw S_WSW 0 pwl(0 0 {th+tq} 0 {th+tq+30p} {vdd} {tp+th+tq} {vdd} {tp+th+tq+30p} 0
++ {5*tp+th+tq} 0 {5*tp+th+tq+30p} {vdd} {6*tp+th+tq} {vdd} {6*tp+th+tq+30p} 0
++ {10*tp+th+tq} 0 {10*tp+th+tq+30p} {vdd} {11*tp+th+tq} {vdd} {11*tp+th+tq+30p} 0)
+* write wordlines: WEN from edge 2 to 5 (rows 1..19) and 7 to 10 (row 0)
+Vswen S_WEN 0 pwl(0 0 {2*tp+tq} 0 {2*tp+tq+30p} {vdd} {5*tp+tq} {vdd} {5*tp+tq+30p} 0
++ {7*tp+tq} 0 {7*tp+tq+30p} {vdd} {10*tp+tq} {vdd} {10*tp+tq+30p} 0)
+Vswselu S_WSELU 0 pwl(0 0 {tp+tq} 0 {tp+tq+30p} {vdd} {6*tp+tq} {vdd} {6*tp+tq+30p} 0)
+Vswsel0 S_WSEL0 0 pwl(0 0 {6*tp+tq} 0 {6*tp+tq+30p} {vdd} {11*tp+tq} {vdd} {11*tp+tq+30p} 0)
+* the read: REN and PRE_N from edge tr, row 0 selected from 4 cycles before
+Vsren S_REN 0 pwl(0 0 {tr+tq} 0 {tr+tq+30p} {vdd})
+Vsrsel0 S_RSEL0 0 pwl(0 0 {tr-4*tp+tq} 0 {tr-4*tp+tq+30p} {vdd})
+Vspre S_PRE_N 0 pwl(0 0 {tr+tq} 0 {tr+tq+30p} {vdd})
+* drivers and lines
+Xwda S_WDA WDA VDD 0 wd_line_d1
+Xwdb S_WDB WDB VDD 0 wd_line_d1
+Xwcs S_WSW CLK WCS VDD 0 wcs_line_d2
+Xwwl0 S_WSEL0 S_WEN WWL0 VDD 0 wwl_line_d2
+Xwwlu S_WSELU S_WEN WWLU VDD 0 wwl_rows19_d2
+Xrwl0 S_RSEL0 S_REN RWL0 VDD 0 rwl_line_d2
+Xrwlu 0 S_REN RWLU VDD 0 rwl_rows19_d2
+Xpre S_PRE_N PRE_N VDD 0 pre_n_line_d2
+* SAE held low by its buffer: the StrongARMs are RBL's input load here
+Xsae 0 SAE VDD 0 ctl_buf
+* data latches, precharge and sense inputs
+Xla WDA WCS WBLA VDD 0 wbl_latch
+Xlb WDB WCS WBLB VDD 0 wbl_latch
+Xpa PRE_N RBLA VDD rbl_precharge
+Xpb PRE_N RBLB VDD rbl_precharge
+* the StrongARMs' other input at code 16's level: a DC level for their input load, not a sense
+Vref VREF 0 {vdd*115/141}
+Xsa SAE RBLA VREF OPA ONA VDD 0 strongarm
+Xsb SAE RBLB VREF OPB ONB VDD 0 strongarm
 Cla RBLA 0 {crbl}
 Clb RBLB 0 {crbl}
 
 Xa0 WWL0 WBLA RWL0 RBLA 0 gc3t
-Xa1 WWLU WBLA 0 RBLA 0 gc3t
-Xa2 WWLU WBLA 0 RBLA 0 gc3t
-Xa3 WWLU WBLA 0 RBLA 0 gc3t
-Xa4 WWLU WBLA 0 RBLA 0 gc3t
-Xa5 WWLU WBLA 0 RBLA 0 gc3t
-Xa6 WWLU WBLA 0 RBLA 0 gc3t
-Xa7 WWLU WBLA 0 RBLA 0 gc3t
-Xa8 WWLU WBLA 0 RBLA 0 gc3t
-Xa9 WWLU WBLA 0 RBLA 0 gc3t
-Xa10 WWLU WBLA 0 RBLA 0 gc3t
-Xa11 WWLU WBLA 0 RBLA 0 gc3t
-Xa12 WWLU WBLA 0 RBLA 0 gc3t
-Xa13 WWLU WBLA 0 RBLA 0 gc3t
-Xa14 WWLU WBLA 0 RBLA 0 gc3t
-Xa15 WWLU WBLA 0 RBLA 0 gc3t
-Xa16 WWLU WBLA 0 RBLA 0 gc3t
-Xa17 WWLU WBLA 0 RBLA 0 gc3t
-Xa18 WWLU WBLA 0 RBLA 0 gc3t
-Xa19 WWLU WBLA 0 RBLA 0 gc3t
+Xa1 WWLU WBLA RWLU RBLA 0 gc3t
+Xa2 WWLU WBLA RWLU RBLA 0 gc3t
+Xa3 WWLU WBLA RWLU RBLA 0 gc3t
+Xa4 WWLU WBLA RWLU RBLA 0 gc3t
+Xa5 WWLU WBLA RWLU RBLA 0 gc3t
+Xa6 WWLU WBLA RWLU RBLA 0 gc3t
+Xa7 WWLU WBLA RWLU RBLA 0 gc3t
+Xa8 WWLU WBLA RWLU RBLA 0 gc3t
+Xa9 WWLU WBLA RWLU RBLA 0 gc3t
+Xa10 WWLU WBLA RWLU RBLA 0 gc3t
+Xa11 WWLU WBLA RWLU RBLA 0 gc3t
+Xa12 WWLU WBLA RWLU RBLA 0 gc3t
+Xa13 WWLU WBLA RWLU RBLA 0 gc3t
+Xa14 WWLU WBLA RWLU RBLA 0 gc3t
+Xa15 WWLU WBLA RWLU RBLA 0 gc3t
+Xa16 WWLU WBLA RWLU RBLA 0 gc3t
+Xa17 WWLU WBLA RWLU RBLA 0 gc3t
+Xa18 WWLU WBLA RWLU RBLA 0 gc3t
+Xa19 WWLU WBLA RWLU RBLA 0 gc3t
 Xb0 WWL0 WBLB RWL0 RBLB 0 gc3t
-Xb1 WWLU WBLB 0 RBLB 0 gc3t
-Xb2 WWLU WBLB 0 RBLB 0 gc3t
-Xb3 WWLU WBLB 0 RBLB 0 gc3t
-Xb4 WWLU WBLB 0 RBLB 0 gc3t
-Xb5 WWLU WBLB 0 RBLB 0 gc3t
-Xb6 WWLU WBLB 0 RBLB 0 gc3t
-Xb7 WWLU WBLB 0 RBLB 0 gc3t
-Xb8 WWLU WBLB 0 RBLB 0 gc3t
-Xb9 WWLU WBLB 0 RBLB 0 gc3t
-Xb10 WWLU WBLB 0 RBLB 0 gc3t
-Xb11 WWLU WBLB 0 RBLB 0 gc3t
-Xb12 WWLU WBLB 0 RBLB 0 gc3t
-Xb13 WWLU WBLB 0 RBLB 0 gc3t
-Xb14 WWLU WBLB 0 RBLB 0 gc3t
-Xb15 WWLU WBLB 0 RBLB 0 gc3t
-Xb16 WWLU WBLB 0 RBLB 0 gc3t
-Xb17 WWLU WBLB 0 RBLB 0 gc3t
-Xb18 WWLU WBLB 0 RBLB 0 gc3t
-Xb19 WWLU WBLB 0 RBLB 0 gc3t
+Xb1 WWLU WBLB RWLU RBLB 0 gc3t
+Xb2 WWLU WBLB RWLU RBLB 0 gc3t
+Xb3 WWLU WBLB RWLU RBLB 0 gc3t
+Xb4 WWLU WBLB RWLU RBLB 0 gc3t
+Xb5 WWLU WBLB RWLU RBLB 0 gc3t
+Xb6 WWLU WBLB RWLU RBLB 0 gc3t
+Xb7 WWLU WBLB RWLU RBLB 0 gc3t
+Xb8 WWLU WBLB RWLU RBLB 0 gc3t
+Xb9 WWLU WBLB RWLU RBLB 0 gc3t
+Xb10 WWLU WBLB RWLU RBLB 0 gc3t
+Xb11 WWLU WBLB RWLU RBLB 0 gc3t
+Xb12 WWLU WBLB RWLU RBLB 0 gc3t
+Xb13 WWLU WBLB RWLU RBLB 0 gc3t
+Xb14 WWLU WBLB RWLU RBLB 0 gc3t
+Xb15 WWLU WBLB RWLU RBLB 0 gc3t
+Xb16 WWLU WBLB RWLU RBLB 0 gc3t
+Xb17 WWLU WBLB RWLU RBLB 0 gc3t
+Xb18 WWLU WBLB RWLU RBLB 0 gc3t
+Xb19 WWLU WBLB RWLU RBLB 0 gc3t
+* defined start of the latches: data latches at 0, the WD lines' load latches at 0
+.ic v(WBLA)=0 v(WBLB)=0 v(xwda.wbl)=0 v(xwdb.wbl)=0
 
 .control
 set num_threads=1
 save v(xa0.sn) v(xb0.sn) v(rbla) v(rblb) v(rwl0)
 let tr = tw + thold
-let tsae = tr + 5e-9
+let tsae = tr + tp + tq
 let tend = tsae + 1e-9
 let tpre = tr - 1e-12
 tran 20p $&tend 0 1n

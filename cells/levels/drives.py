@@ -32,7 +32,7 @@ def main():
            "* edit the script, not this file. Suffix _dD: the line of a half whose bench holds D columns",
            "* drawn (their own wire and gates come with them)."]
     w = out.append
-    for d in (0, 1, 3):
+    for d in (0, 1, 2, 3):
         end = 4 - d
         # one wordline: driver at column 0, far end WL at column 39
         for kind in ("RWL", "WWL"):
