@@ -1,21 +1,8 @@
-* ref_ladder: sense reference divider, 32 taps, 5-level transmission-gate tree.
-* VDD..VSS string of N = 141 identical res_high_po units (w = 0.69, l = 1.59: 1274 ohm each at tt,
-* about 410 ohm of it the contact head), 179.6 kohm in all: 10.0 uA at 1.80 V tt (8.2 uA at ss
-* 1.62 V, 12.3 uA at ff 1.98 V). Every unit is the same device, so the tap ratios depend neither on
-* the head/body split nor on the res corner or temperature (the body has a TC, the head none).
-* 99 units below the lowest tap, 31 between taps, 11 above the highest: tap k (code k = T4..T0)
-* sits at (99 + k)/141 of VDD, 0.7021 VDD (code 0) .. 0.9220 VDD (code 31), 0.709 % VDD a step
-* (12.8 mV at 1.80 V). The plan's range 0.70..0.92 VDD sets the step; 1 % steps would need
-* 0.31 VDD of range.
-* Tree: level n (1..5) selects with T(n-1) between pairs of level n-1 nodes (level 0: the taps).
-* Each branch is a transmission gate of nfet_01v8 0.42/0.20 and pfet_01v8_lvt 0.42/0.35: the lvt
-* PMOS conducts over the whole tap range (1.14..1.49 V at ss/fs, -20 C), where the NMOS, with about
-* 1.1 V of body bias, is off. The tap drives only the follower's gate, so there is no DC current and
-* the on-resistance makes no DC error. Minimum sizes: the trim is static.
-* Complements TiB from small inverters (nfet 0.42/0.20, pfet_01v8 0.84/0.15). NMOS at l = 0.20
-* rather than 0.15: the kit's 0.42/0.15 bin prints an Eta0 warning at ss; a static gate needs no speed.
+* ref_ladder: reference divider, 32 taps, 32:1 tree
+* Ports: T0..T4 trim code (T4 the top bit), TAP the selected tap, VDD, VSS
+* Derivations: doc/blocks.md, ref_ladder
 .subckt ref_ladder T0 T1 T2 T3 T4 TAP VDD VSS
-* resistor string, node R0 = VSS .. R141 = VDD; tap k = node R(99 + k)
+* string of 141 units: R0 = VSS .. R141 = VDD, tap k = R(99 + k)
 XR1 R1 VSS VSS sky130_fd_pr__res_high_po w=0.69 l=1.59 ; unit, the same device everywhere (ratio matching)
 XR2 R2 R1 VSS sky130_fd_pr__res_high_po w=0.69 l=1.59
 XR3 R3 R2 VSS sky130_fd_pr__res_high_po w=0.69 l=1.59

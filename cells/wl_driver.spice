@@ -1,14 +1,6 @@
-* wl_driver: wordline driver, WL = SEL AND EN: a NAND2 and a sized inverter.
-* One for each RWL and each WWL (80 in all). SEL is a one-hot row select, stable through the
-* window; EN is the half's timing pulse, so EN drives the NAND's output-side NMOS (the later input
-* sees the smaller stack delay) and its gate is kept small: 20 drivers of a half share one EN.
-* Load: 40 cell gates (MW or MR, 0.42/0.15: 0.63 fF for MW on, 0.32 fF for MR at VDD/2, small-
-* signal in the kit's model; up to 26 fF) on a wordline across 40 columns of about 4.8 um (192 um
-* plus about 8 um to the driver, 200 um of met1): about 200 ohm (1 ohm/um at 0.14 um width, res
-* high with vias) and 40 fF (0.2 fF/um), about 66 fF in all; the wire's own RC (about 10 ps) is
-* small beside the driver's.
-* Currents at ss (1.62 V, -20 C, L = 0.15, |Vgs| = |Vds| = VDD): nfet 344, pfet 107 uA/um, from
-* throwaway operating-point runs of the kit (tables/out was not yet written).
+* wl_driver: wordline driver, WL = SEL AND EN
+* Ports: SEL row select, EN the half's timing pulse, WL wordline, VDD, VSS
+* Derivations: doc/blocks.md, wl_driver
 .subckt wl_driver SEL EN WL VDD VSS
 * NAND2 into the inverter's 8 um of gate (about 12 fF): the stack of two 2 um nfets drives like
 * a 1 um nfet, about 340 uA at ss, and turns the inverter's pfet on (WL rise) in tens of ps; each
