@@ -5,6 +5,8 @@
 #   make crossings  the blocks' shortest benches at the crossing corners (outside CI): doc/crossings.md
 #   make mismatch   the margin bench under the kit's mismatch, 20 fixed seeds at typical (outside
 #                   CI): doc/mismatch.md
+#   make tight      the macro and margin benches at the tight settings, five corners, against the
+#                   last `signoff run` (outside CI, design review R28): README.md's tight table
 #   make stretch    the stretch rows (250 MHz, 4 us of retention) at every corner, signoff/stretch.toml
 #                   (outside CI): build/stretch_run.log
 SHELL := /bin/bash
@@ -14,7 +16,7 @@ PY ?= python3
 # the column configuration's one margin run at a time (note 41)
 JOBS ?= 7
 
-.PHONY: all levels tables layout macro test signoff crossings mismatch stretch pending clean
+.PHONY: all levels tables layout macro test signoff crossings mismatch stretch tight pending clean
 all: macro
 
 tables:
@@ -60,6 +62,11 @@ mismatch: layout
 stretch: layout
 	signoff run -j $(JOBS) signoff/stretch.toml > build/stretch_run.log 2>&1; rc=$$?; \
 	cat build/stretch_run.log; exit $$rc
+
+# design review R28: the tight settings (benches/ngrun.py, TIGHT) against the last `signoff run` of
+# $(CONFIG); ten runs, five at once (the macro's about 40 minutes each)
+tight: layout
+	$(PY) doc/tight.py
 
 pending:
 	@cat signoff/pending

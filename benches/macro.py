@@ -27,6 +27,7 @@ def main():
         deck, n = re.subn(r"(?m)^\.param fclk=.*$", ".param fclk=%s" % fclk, deck)
         if n != 1:
             ngrun.fail(BENCH, "benches/macro.sp has no single '.param fclk=' line")
+    deck = ngrun.tight(BENCH, deck, "macro.sp")  # `make tight` (R28): tight settings under SIGNOFF_TIGHT=1
     title, body = deck.split("\n", 1)
     t0 = time.time()
     ngrun.run(BENCH, title + "\n" + ngrun.header() + body, "macro", timeout=150 * 60)

@@ -92,6 +92,7 @@ def read(bit, code, vdd=None, temp=None, tag="", table=False, light=False):
     if light:
         body = without_loads(body, "benches/retention.sp", fail)
     deck = title + "\n" + ngrun.header(vdd, temp) + ngrun.fixtures(FIXTURES) + body + "\n"
+    deck = ngrun.tight("margin", deck, "retention.sp")  # `make tight` (R28): under SIGNOFF_TIGHT=1
     v = ngrun.run("margin", deck, "read%d_%s" % (bit, tag))
     for k in READ_KEYS + ("vref_op_v", "vref_dc%d" % trim_pick.MID):
         if k not in v:

@@ -117,3 +117,48 @@ def run(bench, deck, tag, timeout=3600):
         if m:
             vals[m.group(1)] = float(m.group(2))
     return vals
+
+
+# Tight settings (design review R28): `make tight` (doc/tight.py) reruns the macro and margin
+# benches with `--at tight=1`, which signoff passes to a command bench as SIGNOFF_TIGHT=1. Each
+# deck's changes, as (pattern, replacement, times it must match, what it is), for the deck
+# named by the call: the macro deck without `.option xtrtol=` (XSPICE's own trtol=1 then holds,
+# note 41) at the step ceiling as landed (the 100 ps output step, no maximum step; note 45);
+# the column read (benches/retention.sp, the margin bench's reads) at a 20 ps maximum step
+# throughout, without the breakpoint grid of note 42: the run that note 42 compares against.
+TIGHT = {
+    "macro.sp": [
+        (r"(?m)^\.option xtrtol=.*$", "* tight (benches/ngrun.py): no xtrtol, XSPICE's trtol=1 holds", 1,
+         "an '.option xtrtol=' line"),
+        (r"(?m)^tran \S+ \$&tstop\b.*$", "tran 100p $&tstop", 1, "a 'tran ... $&tstop' line"),
+    ],
+    "retention.sp": [
+        (r"(?m)^tran \S+ \$&tstop\b.*$", "tran 20p $&tstop 0 20p", 1, "a 'tran ... $&tstop' line"),
+        (r"(?m)^Vgrid\w* .*$", "* tight (benches/ngrun.py): breakpoint grid left out", 2,
+         "the two Vgrid breakpoint sources"),
+    ],
+}
+
+
+def tight(bench, deck, source):
+    """DECK (text of benches/SOURCE, inlined) at the tight settings of TIGHT[SOURCE] when
+    SIGNOFF_TIGHT is 1 ("1" or "1.0"), else unchanged. Exits 1 when a change does not find its line the
+    number of times it expects (the deck changed: TIGHT must follow it), or on another value."""
+    flag = os.environ.get("SIGNOFF_TIGHT", "")
+    try:
+        on = float(flag) if flag else 0.0     # signoff passes `--at tight=1` as "1.0"
+    except ValueError:
+        on = None
+    if on not in (0.0, 1.0):
+        fail(bench, "SIGNOFF_TIGHT is %r: 1 (tight), 0 or unset" % flag)
+    if on == 0.0:
+        return deck
+    if source not in TIGHT:
+        fail(bench, "no tight settings for benches/%s (benches/ngrun.py, TIGHT)" % source)
+    for pattern, repl, count, what in TIGHT[source]:
+        deck, n = re.subn(pattern, repl.replace("\\", "\\\\"), deck)
+        if n != count:
+            fail(bench, "tight: benches/%s has %d of %s, expected %d (benches/ngrun.py, TIGHT)"
+                 % (source, n, what, count))
+    return deck
+
