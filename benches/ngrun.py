@@ -5,10 +5,13 @@ A command bench (margin, weak_cell, power, macro) writes its own decks in $SIGNO
 $SIGNOFF_HEADER (models, corner, seed) and $SIGNOFF_NETLIST (the listed cells, extracted ones
 first), runs ngspice in batch there and reads the "name = number" lines it printed.
 """
+import atexit
 import os
 import re
+import resource
 import subprocess
 import sys
+import time
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 NUMBER = re.compile(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+|nan|inf)\s*$")
@@ -162,3 +165,22 @@ def tight(bench, deck, source):
                  % (source, n, what, count))
     return deck
 
+
+# CI's cost (doc/ci_cost.py): every command bench imports this module; at its exit it writes
+# its processor time, its own and its finished children's (ngspice, iverilog), into cpu.txt in
+# its run folder. A run that signoff kills writes none.
+_START = time.time()
+
+
+def _write_cpu():
+    d = os.environ.get("SIGNOFF_DIR")
+    if not d or not os.path.isdir(d):
+        return
+    own, kids = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
+    with open(os.path.join(d, "cpu.txt"), "w") as f:
+        f.write("* written by benches/ngrun.py at the bench's exit (getrusage, self and children)\n")
+        f.write("cpu_s = %.2f\n" % (own.ru_utime + own.ru_stime + kids.ru_utime + kids.ru_stime))
+        f.write("wall_s = %.2f\n" % (time.time() - _START))
+
+
+atexit.register(_write_cpu)
