@@ -137,8 +137,8 @@ TIGHT = {
     ],
     "retention.sp": [
         (r"(?m)^tran \S+ \$&tstop\b.*$", "tran 20p $&tstop 0 20p", 1, "a 'tran ... $&tstop' line"),
-        (r"(?m)^Vgrid\w* .*$", "* tight (benches/ngrun.py): breakpoint grid left out", 2,
-         "the two Vgrid breakpoint sources"),
+        (r"(?m)^Vgrid\w* .*$", "* tight (benches/ngrun.py): breakpoint grid left out", 4,
+         "the four Vgrid breakpoint sources"),
     ],
 }
 
