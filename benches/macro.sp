@@ -2,7 +2,8 @@ poplar-line macro bench: exact one-line delay on transistors
 * architecture.md, bench "macro". The sequencer (rtl/seq.sv) runs in Icarus through d_cosim;
 * its outputs drive transistor buffers and wordline drivers. Per half the four bit-9 columns
 * (word 3 the critical column at the far end of every wordline) have all 20 cells as
-* transistors; all 80 StrongARMs hang on VREF. Line 1 is preloaded on the storage nodes; over
+* transistors; all 80 StrongARMs hang on VREF, the nine of a word that read one RBL copy as one
+* load copy (strongarm_x9, review R24). Line 1 is preloaded on the storage nodes; over
 * 4 pre-roll and 320 cycles lines 2 and 3 of tests/cases/macro_pattern.txt are written and
 * lines 1 and 2 read. CLK has a 45 % high phase. benches/macro.py runs this deck after the
 * sign-off header, with rtl/seq.sv compiled into the run folder (./seq), and
@@ -28,6 +29,7 @@ poplar-line macro bench: exact one-line delay on transistors
 .include $ROOT/cells/levels/seq_cosim.spice
 .include $ROOT/cells/levels/column.spice
 .include $ROOT/cells/levels/sense_ref.spice
+.include $ROOT/cells/levels/load_copies.spice
 .include $ROOT/cells/levels/macro.spice
 .include $ROOT/tests/cases/macro_stim.spice
 VDD VDD 0 {vdd}

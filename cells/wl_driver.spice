@@ -22,8 +22,6 @@ XMNS NS SEL VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.42 as=0.58 pd=4.42 p
 * gives about 280 ps into 66 fF; benches/wl_driver.sp measures 178 ps rise and 165 ps fall at the
 * far end at ss (the estimate's R is pessimistic). 8/3 um gave 139/133 ps; 6/2 um leaves about 40 %
 * of the 300 ps budget for the extracted wire and draws less from EN and the supply.
-XMP1 WL WLN VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.435 as=0.87 pd=3.29 ps=6.58
-XMP2 WL WLN VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.435 as=0.87 pd=3.29 ps=6.58
-XMN1 WL WLN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.145 as=0.29 pd=1.29 ps=2.58
-XMN2 WL WLN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.145 as=0.29 pd=1.29 ps=2.58
+XMP WL WLN VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.435 as=0.87 pd=3.29 ps=6.58 m=2
+XMN WL WLN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.145 as=0.29 pd=1.29 ps=2.58 m=2
 .ends wl_driver

@@ -5,9 +5,10 @@ bench "macro"). Generated output is committed beside this script (`make levels` 
 Per half: the control-line drivers, all 20 RWL and 20 WWL drivers with their wordline wire as a
 10-segment RC ladder (one segment per bit group of 4 columns) loaded by the cells' gates, the
 four bit-9 columns (one per word, word 3 the critical column at the far end) with all their
-cells as transistors, the other 36 columns' StrongARMs as separate transistor instances on VREF
-and SAE (40 a half, reviews R4 and R10), their inputs copying the RBL of their word's bit-9
-column, and the rest of those columns as gate loads on PRE_N, RCS and WCS (tables/out/loads.txt).
+cells as transistors, the other 36 columns' StrongARMs on VREF and SAE (40 a half, reviews R4 and
+R10) as one load copy of nine a word (strongarm_x9, review R24), their inputs copying the RBL of
+their word's bit-9 column, and the rest of those columns as gate loads on PRE_N, RCS and WCS
+(tables/out/loads.txt).
 """
 import os
 
@@ -86,15 +87,15 @@ def main():
         w(f"Cnb12_{h} RBL1_{h} RBL2_{h} {NEIGHBOUR_F['wbl_side']:.4g}")
         w(f"Cnb23_{h} RBL2_{h} RBL3_{h} {NEIGHBOUR_F['vss_side']:.4g}")
         w(f"Cnw12_{h} WBL1_{h} WBL2_{h} {NEIGHBOUR_F['wbl_wbl']:.4g}")
-        # the other 36 StrongARMs of the half, each a separate instance on VREF and SAE (review
-        # R10; m= would scale only some of the kit's devices, note 02). The nine of each word read
-        # a copy of that word's bit-9 RBL; each output carries a sense_latch input (about 1 fF).
+        # the other 36 StrongARMs of the half on VREF and SAE: the nine of each word read a copy
+        # of that word's bit-9 RBL and move together, so they are one load copy strongarm_x9
+        # (m=9 on each kit device line, cells/levels/copies.py; review R24, bench load_eq); each
+        # output carries nine sense_latch inputs (about 1 fF each)
         for wd in range(4):
             w(f"Einp{wd}_{h} INPL{wd}_{h} VSS RBL{wd}_{h} VSS 1")
-            for b in range(9):
-                n = f"{b}_{wd}_{h}"
-                w(f"Xsal{n} SAE_{h} INPL{wd}_{h} VREF_{h} OLP{n} OLN{n} VDD VSS strongarm")
-                w(f"Colp{n} OLP{n} VSS 1f\nColn{n} OLN{n} VSS 1f")
+            n = f"{wd}_{h}"
+            w(f"Xsal{n} SAE_{h} INPL{wd}_{h} VREF_{h} OLP{n} OLN{n} VDD VSS strongarm_x9")
+            w(f"Colp{n} OLP{n} VSS 9f\nColn{n} OLN{n} VSS 9f")
     w(".ends macro")
     with open(os.path.join(ROOT, "cells", "levels", "macro.spice"), "w") as f:
         f.write("\n".join(out) + "\n")
