@@ -49,12 +49,17 @@ Xm CLK RST_N DIN9 DOUT9 T0 T1 T2 T3 T4 IBIAS VDD 0 macro
 .ic v(xm.wbl0_o)=0 v(xm.wbl1_o)=0 v(xm.wbl2_o)=0 v(xm.wbl3_o)=0
 .control
 set num_threads=1
+* the judged read's edges (benches/macro_post.py): half E's critical column (word 3, at the far
+* end of every wordline) reading row 10 of line 2, after the pre-roll; its RWL10_E, WWL10_E,
+* SAE_E and PRE_N_E at that column's ports
 save v(clk) v(dout9) v(din9) v(xm.rd9) v(xm.wd9) v(xm.wcs3_e) v(xm.wbl3_e) v(xm.wcs3_o) v(xm.wbl3_o)
 + v(xm.vref_e) v(xm.vref_o) v(xm.sae_e) v(xm.sae_o) v(xm.rbl3_e) v(xm.rbl3_o) v(xm.q3_e)
++ v(xm.rwl10_e) v(xm.wwl10_e) v(xm.pre_n_e)
 let tstop = 327/fclk
 tran 100p $&tstop
 wrdata macro_wave.txt v(clk) v(dout9) v(din9) v(xm.rd9) v(xm.wd9) v(xm.wcs3_e) v(xm.wbl3_e)
 + v(xm.wcs3_o) v(xm.wbl3_o) v(xm.vref_e) v(xm.vref_o) v(xm.sae_e) v(xm.sae_o) v(xm.rbl3_e) v(xm.rbl3_o) v(xm.q3_e)
++ v(xm.rwl10_e) v(xm.wwl10_e) v(xm.pre_n_e)
 * time points, rejected steps and solver times, for the profile in the README
 rusage all
 .endc

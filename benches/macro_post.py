@@ -15,6 +15,15 @@ $SIGNOFF_DIR and prints them (benches/macro.py calls it after the run).
   rd_setup_ns    over every checked edge of the DOUT flop, the shortest time from RD9's last
                  50 % crossing to the edge; negative (the time still missing) where RD9 holds
                  the wrong level at the edge (budget 1 ns)
+Edges of one read (review R25; the column benches print the same): the critical column of half E
+(word 3) reading row 10 of line 2 (RWL10_E's second pulse, after the pre-roll), at its ports:
+  rwl_rise_ps       RWL10_E at the far end of the wordline, 10 % to 90 % of VDD rising
+  sae_rise_ps       SAE_E, 10 % to 90 % rising, the first SAE rise after RWL's
+  sae_after_rwl_ps  SAE's 50 % rise minus RWL's
+  pre_after_rwl_ps  PRE_N_E's 50 % rise nearest RWL's (precharge released) minus RWL's 50 % rise;
+                    negative when released first
+  wwl_fall_ps       WWL10_E at the far end, 90 % to 10 % falling: the write of line 2 into that
+                    row, the last WWL10_E fall before the read
 Every figure comes from the waveform; a missing file, a short run or a missing edge exits 1.
 """
 import os
@@ -23,7 +32,8 @@ import sys
 import numpy as np
 
 NAMES = ["clk", "dout9", "din9", "rd9", "wd9", "wcs3_e", "wbl3_e", "wcs3_o", "wbl3_o",
-         "vref_e", "vref_o", "sae_e", "sae_o", "rbl3_e", "rbl3_o", "q3_e"]
+         "vref_e", "vref_o", "sae_e", "sae_o", "rbl3_e", "rbl3_o", "q3_e",
+         "rwl10_e", "wwl10_e", "pre_n_e"]
 N = 160
 
 
@@ -47,6 +57,41 @@ def crossings(t, v, level, rising=None):
 
 def at(t, v, x):
     return float(np.interp(x, t, v))
+
+
+def edge(t, v, x, lo, hi, rising):
+    """10-90 % time of the edge whose 50 % point is X: the last crossing of the first level
+    before X to the first crossing of the second after it; None if either is missing."""
+    first, second = (lo, hi) if rising else (hi, lo)
+    a = [c for c, _ in crossings(t, v, first, rising) if c <= x]
+    b = [c for c, _ in crossings(t, v, second, rising) if c >= x]
+    if not a or not b:
+        return None
+    return b[0] - a[-1]
+
+
+def read_edges(t, w, vdd, tp):
+    """The five edges of the judged read (row 10 of half E, line 2), in ps."""
+    half = vdd / 2
+    lo, hi = 0.1 * vdd, 0.9 * vdd
+    r50 = [x for x, _ in crossings(t, w["rwl10_e"], half, rising=True)]
+    if len(r50) != 2:
+        fail("RWL10_E rose %d times, not twice (lines 1 and 2)" % len(r50))
+    tr = r50[1]
+    s50 = [x for x, _ in crossings(t, w["sae_e"], half, rising=True) if tr < x < tr + 2 * tp]
+    p50 = [x for x, _ in crossings(t, w["pre_n_e"], half, rising=True) if abs(x - tr) < tp]
+    f50 = [x for x, _ in crossings(t, w["wwl10_e"], half, rising=False) if x < tr]
+    if not s50 or not p50 or not f50:
+        fail("the read of row 10 in half E lacks an SAE rise, a precharge release or an earlier write")
+    ts = s50[0]
+    tpre = min(p50, key=lambda x: abs(x - tr))
+    e_rwl = edge(t, w["rwl10_e"], tr, lo, hi, True)
+    e_sae = edge(t, w["sae_e"], ts, lo, hi, True)
+    e_wwl = edge(t, w["wwl10_e"], f50[-1], lo, hi, False)
+    if None in (e_rwl, e_sae, e_wwl):
+        fail("an edge of the judged read does not cross 10 % and 90 % of VDD")
+    return {"rwl_rise_ps": e_rwl, "sae_rise_ps": e_sae, "sae_after_rwl_ps": ts - tr,
+            "pre_after_rwl_ps": tpre - tr, "wwl_fall_ps": e_wwl}
 
 
 def main():
@@ -169,6 +214,9 @@ def main():
             s_k = -s_k
         setup = min(setup, s_k)
     print("rd_setup_ns = %.3f" % (setup * 1e9))
+
+    for name, x in read_edges(t, w, vdd, tp).items():
+        print("%s = %.1f" % (name, x * 1e12))
 
 
 if __name__ == "__main__":

@@ -8,6 +8,9 @@ and compares what it prints with what each case should give:
   clean       every bit right: bit_errors 0, latch_errors 0, rd_setup_ns near its 3.5 ns
   late_rd     RD9 of one pixel (the first from 100 on that changes it) arrives 0.3 ns after its edge: rd_setup_ns about -0.3
   wrong_wbl   WBL of the critical columns takes the previous pixel: latch_errors > 0
+and, in every case, the judged read's edges (RWL10_E pulses before the SAE rises 41 and 201 of
+half E, WWL10_E's falls before, between and after them, the one between 200 ps, the others 400):
+rwl_rise_ps 160, sae_rise_ps 240, sae_after_rwl_ps 5150, pre_after_rwl_ps -50, wwl_fall_ps 200.
 A case that misses is printed as a listed miss and does not fail the run (no all-pass bar on
 the project's own cases); a crash or an unreadable figure does.
 """
@@ -62,6 +65,23 @@ def wave(case):
             e = (j + 1) * TP
             s += np.clip((t - e - 0.1e-9) / 0.3e-9, 0, 1) * VDD * (t < e + TP)
         sae[h] = s
+    # the judged read: RWL10_E one period before SAE_E's rises 41 and 201 (200 ps ramp), PRE_N_E
+    # released 50 ps before RWL's 50 % at every read of half E, WWL10_E falling before, between
+    # and after the two reads (250 ps ramp between, 500 ps the others)
+    def ramp(t0, dur):
+        return np.clip((t - t0) / dur, 0, 1)
+    rwl = np.zeros_like(t)
+    for j in (41, 201):
+        e = (j + 1) * TP
+        rwl += VDD * (ramp(e - TP, 200e-12) - ramp(e + TP, 200e-12))
+    pre = np.zeros_like(t)
+    for j in range(1, 327, 8):
+        e = (j + 1) * TP
+        pre += VDD * (ramp(e - TP, 100e-12) - ramp(e + TP, 100e-12))
+    wwl = np.zeros_like(t)
+    for j, fall in ((9, 500e-12), (49, 250e-12), (209, 500e-12)):
+        e = (j + 1) * TP
+        wwl += VDD * (ramp(e - TP, 200e-12) - ramp(e + 2 * TP, fall))
     dout = np.zeros_like(t)
     for k in range(2 * N):
         e = (k + 7) * TP
@@ -70,7 +90,8 @@ def wave(case):
     cols = {"clk": clk, "dout9": dout, "din9": din, "rd9": rd, "wd9": wd, "wcs3_e": wcs["e"],
             "wbl3_e": wbl["e"], "wcs3_o": wcs["o"], "wbl3_o": wbl["o"], "vref_e": np.full_like(t, 1.4),
             "vref_o": np.full_like(t, 1.4), "sae_e": sae["e"], "sae_o": sae["o"],
-            "rbl3_e": np.full_like(t, VDD), "rbl3_o": np.full_like(t, VDD), "q3_e": np.zeros_like(t)}
+            "rbl3_e": np.full_like(t, VDD), "rbl3_o": np.full_like(t, VDD), "q3_e": np.zeros_like(t),
+            "rwl10_e": rwl, "wwl10_e": wwl, "pre_n_e": pre}
     return np.column_stack([x for name in macro_post.NAMES for x in (t, cols[name])])
 
 
@@ -83,10 +104,20 @@ def figures(case, folder):
     return {a.strip(): float(b) for a, b in (ln.split("=") for ln in out.getvalue().splitlines() if "=" in ln)}
 
 
+EDGES = {"rwl_rise_ps": 160, "sae_rise_ps": 240, "sae_after_rwl_ps": 5150, "pre_after_rwl_ps": -50,
+         "wwl_fall_ps": 200}
+
+
+def edge_misses(case, f):
+    return ["%s: %s %.1f, not %g" % (case, k, f.get(k, float("nan")), v) for k, v in EDGES.items()
+            if not abs(f.get(k, float("nan")) - v) < 1]
+
+
 def main():
     misses = []
     with tempfile.TemporaryDirectory() as d:
         f = figures("clean", d)
+        misses += edge_misses("clean", f)
         if f["bit_errors"] != 0 or f["latch_errors"] != 0 or not 3.4 < f["rd_setup_ns"] < 3.6:
             misses.append("clean: %s" % f)
         f = figures("late_rd", d)
@@ -95,9 +126,10 @@ def main():
         f = figures("wrong_wbl", d)
         if f["latch_errors"] == 0:
             misses.append("wrong_wbl: latch_errors 0")
+        misses += edge_misses("wrong_wbl", f)
     for m in misses:
         print("macro_post_test: listed miss: " + m)
-    print("macro_post_test: %d of 3 cases as expected" % (3 - len(misses)))
+    print("macro_post_test: %d listed misses over 3 cases" % len(misses))
 
 
 if __name__ == "__main__":
