@@ -29,7 +29,7 @@ def main():
             ngrun.fail(BENCH, "benches/macro.sp has no single '.param fclk=' line")
     title, body = deck.split("\n", 1)
     t0 = time.time()
-    ngrun.run(BENCH, title + "\n" + ngrun.header() + body, "macro", timeout=150 * 60)
+    ngrun.run(BENCH, title + "\n" + ngrun.header() + body, "macro", timeout=55 * 60)
     print("sim_minutes = %.1f" % ((time.time() - t0) / 60))
     macro_post.main()
 
