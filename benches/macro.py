@@ -30,7 +30,7 @@ def main():
     deck = ngrun.tight(BENCH, deck, "macro.sp")  # `make tight` (R28): tight settings under SIGNOFF_TIGHT=1
     title, body = deck.split("\n", 1)
     t0 = time.time()
-    ngrun.run(BENCH, title + "\n" + ngrun.header() + body, "macro", timeout=150 * 60)
+    ngrun.run(BENCH, title + "\n" + ngrun.header() + body, "macro", timeout=55 * 60)
     print("sim_minutes = %.1f" % ((time.time() - t0) / 60))
     macro_post.main()
 

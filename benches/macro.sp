@@ -2,7 +2,8 @@ poplar-line macro bench: exact one-line delay on transistors
 * architecture.md, bench "macro". The sequencer (rtl/seq.sv) runs in Icarus through d_cosim;
 * its outputs drive transistor buffers and wordline drivers. Per half the four bit-9 columns
 * (word 3 the critical column at the far end of every wordline) have all 20 cells as
-* transistors; all 80 StrongARMs hang on VREF. Line 1 is preloaded on the storage nodes; over
+* transistors; all 80 StrongARMs hang on VREF, the nine of a word that read one RBL copy as one
+* load copy (strongarm_x9, review R24). Line 1 is preloaded on the storage nodes; over
 * 4 pre-roll and 320 cycles lines 2 and 3 of tests/cases/macro_pattern.txt are written and
 * lines 1 and 2 read. CLK has a 45 % high phase. benches/macro.py runs this deck after the
 * sign-off header, with rtl/seq.sv compiled into the run folder (./seq), and
@@ -28,6 +29,7 @@ poplar-line macro bench: exact one-line delay on transistors
 .include $ROOT/cells/levels/seq_cosim.spice
 .include $ROOT/cells/levels/column.spice
 .include $ROOT/cells/levels/sense_ref.spice
+.include $ROOT/cells/levels/load_copies.spice
 .include $ROOT/cells/levels/macro.spice
 .include $ROOT/tests/cases/macro_stim.spice
 VDD VDD 0 {vdd}
@@ -47,12 +49,17 @@ Xm CLK RST_N DIN9 DOUT9 T0 T1 T2 T3 T4 IBIAS VDD 0 macro
 .ic v(xm.wbl0_o)=0 v(xm.wbl1_o)=0 v(xm.wbl2_o)=0 v(xm.wbl3_o)=0
 .control
 set num_threads=1
+* the judged read's edges (benches/macro_post.py): half E's critical column (word 3, at the far
+* end of every wordline) reading row 10 of line 2, after the pre-roll; its RWL10_E, WWL10_E,
+* SAE_E and PRE_N_E at that column's ports
 save v(clk) v(dout9) v(din9) v(xm.rd9) v(xm.wd9) v(xm.wcs3_e) v(xm.wbl3_e) v(xm.wcs3_o) v(xm.wbl3_o)
 + v(xm.vref_e) v(xm.vref_o) v(xm.sae_e) v(xm.sae_o) v(xm.rbl3_e) v(xm.rbl3_o) v(xm.q3_e)
++ v(xm.rwl10_e) v(xm.wwl10_e) v(xm.pre_n_e)
 let tstop = 327/fclk
 tran 100p $&tstop
 wrdata macro_wave.txt v(clk) v(dout9) v(din9) v(xm.rd9) v(xm.wd9) v(xm.wcs3_e) v(xm.wbl3_e)
 + v(xm.wcs3_o) v(xm.wbl3_o) v(xm.vref_e) v(xm.vref_o) v(xm.sae_e) v(xm.sae_o) v(xm.rbl3_e) v(xm.rbl3_o) v(xm.q3_e)
++ v(xm.rwl10_e) v(xm.wwl10_e) v(xm.pre_n_e)
 * time points, rejected steps and solver times, for the profile in the README
 rusage all
 .endc
