@@ -230,14 +230,14 @@ throwaway operating-point runs of the kit (tables/out was not yet written).
 - NAND2 into the inverter's 8 um of gate (about 12 fF): the stack of two 2 um nfets drives like a
   1 um nfet, about 340 uA at ss, and turns the inverter's pfet on (WL rise) in tens of ps; each
   1 um pfet (about 107 uA at ss) turns the inverter's nfet on (WL fall) as EN falls.
-- Inverter onto WL, pfet 6 um and nfet 2 um, drawn as two fingers each sharing the drain (the
+- Inverter onto WL, pfet 6 um and nfet 2 um, drawn as two fingers each sharing the drain and
+  simulated as one device line each with m=2 (design review R24; the wl_driver bench at ss gave
+  every edge equal to the two-line netlist) (the
   pfet gives a third of the nfet's current per um at ss). The hand estimate, 2.2 R C with R =
   0.75 VDD / Idsat, gives about 280 ps into 66 fF; benches/wl_driver.sp measures 178 ps rise and
   165 ps fall at the far end at ss (the estimate's R is pessimistic). 8/3 um gave 139/133 ps;
   6/2 um leaves about 40 % of the 300 ps budget for the extracted wire, and draws less from EN
   and the supply.
-
-(cells/wl_driver.spice still carries these two paragraphs over its devices.)
 
 ## ref_ladder
 
