@@ -69,10 +69,11 @@ def flatten(subs, name, nodes, n, path, out):
         if kind == "X":
             sub, conn = words[-1], words[:-1]
             if sub.startswith(KIT):
-                if any(p.lower().startswith("m=") for p in params):
-                    sys.exit("copies.py: %s in %s already has m=" % (tok[0], name))
+                # a device already drawn as m fingers stands for m * N
+                m = [int(p[2:]) for p in params if p.lower().startswith("m=")]
+                params = [p for p in params if not p.lower().startswith("m=")]
                 out.append("X%s %s %s %s m=%d" % (inst, " ".join(node(c) for c in conn), sub,
-                                                   " ".join(params), n))
+                                                   " ".join(params), n * (m[0] if m else 1)))
             elif sub in subs:
                 flatten(subs, sub, [node(c) for c in conn], n, inst, out)
             else:
