@@ -18,11 +18,13 @@ import statistics
 import subprocess
 import sys
 
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import readme  # noqa: E402  (doc/readme.py)
+
 LIMIT_MV = 120.0
 SAMPLES = 20
 KEYS = ("code", "window_lo", "window_hi", "margin1_mv", "margin0_mv", "margin_mv", "hold1_mv",
         "hold0_mv", "vref_err_mv", "decisions_ok")
-NUMBER = re.compile(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+|nan|inf)\s*$")
 
 
 def fail(msg):
@@ -31,12 +33,7 @@ def fail(msg):
 
 
 def sample(path):
-    v = {}
-    with open(path) as f:
-        for line in f:
-            m = NUMBER.match(line)
-            if m:
-                v[m.group(1)] = float(m.group(2))
+    v = readme.printed(path)
     missing = [k for k in KEYS if k not in v]
     if missing:
         fail("%s: no %s printed" % (path, ", ".join(missing)))

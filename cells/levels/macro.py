@@ -52,9 +52,9 @@ def main():
             w(f"Xb{sig}_{h} s_{sig}_{h} {sig}_{h} VDD VSS ctl_buf")
         for i in range(4):
             w(f"Xwcs{i}_{h} s_WSW{i}_{h} CLK WCS{i}_{h} VDD VSS wl_driver")
-        # lumped gate loads of the 36 other columns, and their wire (one drawn column's each; an
-        # RCS or WCS line crosses all 39 columns but its own drawn one)
-        w(f"Cpre_{h} PRE_N_{h} VDD {36 * ld['pre_n']:.4g}")
+        # lumped gate loads of the 36 other columns on RCS and WCS, and their wire (one drawn
+        # column's each; an RCS or WCS line crosses all 39 columns but its own drawn one); their
+        # precharge devices are load copies on PRE_N (below)
         for i in range(4):
             w(f"Crcs{i}_{h} RCS{i}_{h} VSS {9 * ld['rcs'] + 39 * cwire['RCS']:.4g}")
             w(f"Cwcs{i}_{h} WCS{i}_{h} VSS {9 * ld['wcs'] + 39 * cwire['WCS']:.4g}")
@@ -95,6 +95,9 @@ def main():
             w(f"Einp{wd}_{h} INPL{wd}_{h} VSS RBL{wd}_{h} VSS 1")
             n = f"{wd}_{h}"
             w(f"Xsal{n} SAE_{h} INPL{wd}_{h} VREF_{h} OLP{n} OLN{n} VDD VSS strongarm_x9")
+            # their nine precharge devices on PRE_N, drains on the same RBL copy (in place of a
+            # small-signal gate load: the column benches' PRE_N carries real devices, R25)
+            w(f"Xprl{n} PRE_N_{h} INPL{wd}_{h} VDD rbl_precharge_x9")
             w(f"Colp{n} OLP{n} VSS 9f\nColn{n} OLN{n} VSS 9f")
     w(".ends macro")
     with open(os.path.join(ROOT, "cells", "levels", "macro.spice"), "w") as f:
