@@ -66,7 +66,7 @@ stretch: layout
 	cat build/stretch_run.log; exit $$rc
 
 # design review R28: the tight settings (benches/ngrun.py, TIGHT) against the last `signoff run` of
-# $(CONFIG); ten runs, five at once (the macro's about 40 minutes each)
+# $(CONFIG); ten runs, five at once (a tight macro run about 25 minutes)
 tight: layout
 	$(PY) doc/tight.py
 

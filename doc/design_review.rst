@@ -1,7 +1,7 @@
 Design review table
 ===================
 
-One table for the findings of the plan's reviews (R1 to R23 of the specification's
+One table for the findings of the plan's reviews (R1 to R28 of the specification's
 design-review.md) and the three cases of the second review. Each line gives the failing case,
 its severity, the fix or the reason for none, and the test or run that answers it with what that
 run showed. Severity: **high**, a wrong bit or a missed binding row; **medium**, a figure or a
@@ -187,6 +187,57 @@ whose run misses its budget says so and stands in ``signoff/pending``.
      - high
      - the trim procedure on the model (not built)
      - pending ``trim_procedure``
+   * - R24
+     - CI cost 614 CPU-minutes (faa9c6d): it lands only on 8 cores
+     - low
+     - load copies with m=N on each kit device line (``cells/levels/copies.py``, generated):
+       strongarm_x9 for each critical column's nine load StrongARMs, sense_col_x39/x40 for the
+       column benches' other 79 read paths, rbl_precharge_x9 on the macro's PRE_N; wl_driver's
+       fingers as m=2; the stretch rows out of CI (``signoff/stretch.toml``); JOBS from cores and
+       memory (notes 80, 85, 86)
+     - rows ``load_eq_*`` and ``load_eq_col_*`` (charge per sense from VREF and SAE within 1 %,
+       VREF at the next sense within 0.5 mV) at every corner: errors near 1e-5 %, 0 mV; a
+       nine-times-wide copy misses by 16.2 % at ss (note 80). Macro alone at tt 38.9 -> 15.4
+       CPU-minutes, 1,845 device lines (was 2,917), every figure equal but ff's vref_err (0.04
+       mV) and latch_slack (12 ps). CI's table: README, "CI's cost per bench" (CI_FIGURE)
+   * - R25
+     - the binding read margin was judged on ideal wordline, precharge and SAE edges
+     - high
+     - the column benches drive RWL, WWL, PRE_N, SAE, WD, WCS through wl_driver (the critical
+       column's wordline RC) and ctl_buf with the macro's wire loads, precharge through
+       rbl_precharge (``cells/levels/drives.spice``, generated; note 86)
+     - margin and macro print the judged read's edges; README table "Drive edges" at five
+       corners. read_margin 286.3 (ss) .. 352.3 mV (ff), hold0 >= 133.8 mV, weak_ok 1,
+       neighbour >= 273.8 mV on the new drives. EDGES_FIGURE
+   * - R26
+     - the trim's window must be the worst cell's over the operating range
+     - high
+     - not built: the trim procedure (issue 7); weak_cell prints the weak one's and the zero's
+       RBL at SAE in volts for it
+     - ``weak_cell`` prints rbl_weak_one_v and rbl_zero_v at every corner; pending
+       ``trim_procedure``
+   * - R27
+     - long derivations opened the block files
+     - low
+     - each ``cells/`` file opens with its title and ports, one short reason beside each device;
+       derivations in doc/blocks.md, a section a block
+     - every device, .subckt and .ends line compared with the parent commit: unchanged; the
+       wl_driver and sense benches at tt print the same figures
+   * - R28
+     - a looser simulator setting judged by 10 % whatever the limit
+     - medium
+     - allowances per figure (errors equal; margins, hold0, hold1, VREF error within 2 mV; times
+       within 10 % only twice that from the limit); ``make tight`` (benches/ngrun.py ``tight``,
+       doc/tight.py) reruns macro and margin at the tight settings outside CI
+     - README table "Tight settings" TIGHT_FIGURE
+   * - SAE edge (third review's follow-up)
+     - ctl_buf's output stage (8/4) is sized for about 150 fF; SAE's line is about 484 fF, so
+       SAE rises in 566 (ff) .. 899 ps (ss) at the cell
+     - medium
+     - kept: every read row is now judged on that edge (R25), and a faster edge kicks VREF harder
+       while its error sits at 13.6 of 15 mV in the margin bench; the offset and sense benches
+       moved onto the same edge (note 88)
+     - OFFSET_FIGURE
    * - crossings
      - corners outside the five (ss cold, ff at 1.62 V and 85 C, passives against devices)
      - medium

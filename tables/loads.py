@@ -22,8 +22,8 @@ CASES = {
             "tri-state driver enable, data low"),
     "wcs": ("wbl_latch", "Xd WD PIN WBL VDD 0 wbl_latch", "Vwd WD 0 0\nCwbl WBL 0 10f",
             "data-latch write enable, WD low"),
-    "rwl": ("gc3t", "Xd WWL WBL PIN RBL 0 gc3t", "Vwwl WWL 0 0\nVwbl WBL 0 0\nVrbl RBL 0 1.8",
-            "cell read wordline gate (MR), RBL at VDD, stored zero"),
+    "rwl": ("gc3t", "Xd WWL WBL PIN RBL 0 gc3t", "Vwwl WWL 0 1.8\nVwbl WBL 0 1.8\nVrbl RBL 0 1.8",
+            "cell read wordline gate (MR), RBL at VDD, stored one held (the heavier case)"),
     "wwl": ("gc3t", "Xd PIN WBL RWL RBL 0 gc3t", "Vwbl WBL 0 0\nVrwl RWL 0 0\nVrbl RBL 0 1.8",
             "cell write wordline gate (MW), WBL at 0"),
 }
