@@ -169,8 +169,9 @@ whose run misses its budget says so and stands in ``signoff/pending``.
    * - R20
      - a CI budget of 60 minutes could not hold ten macro runs
      - low
-     - CI under 75 minutes on 8 cores, aiming at 30
-     - README: the clean-clone time
+     - CI under 75 minutes on 8 cores, aiming at 30; replaced by R24's 45 minutes and 200
+       CPU-minutes
+     - see R24
    * - R21
      - the area budgets contradicted each other
      - medium
@@ -234,10 +235,12 @@ whose run misses its budget says so and stands in ``signoff/pending``.
      - ctl_buf's output stage (8/4) is sized for about 150 fF; SAE's line is about 484 fF, so
        SAE rises in 566 (ff) .. 899 ps (ss) at the cell
      - medium
-     - kept: every read row is now judged on that edge (R25), and a faster edge kicks VREF harder
-       while its error sits at 13.6 of 15 mV in the margin bench; the offset and sense benches
-       moved onto the same edge (note 88)
-     - OFFSET_FIGURE
+     - kept: every read row is judged on that edge (R25), and a faster edge kicks VREF harder
+       while its error sits at 13.6 of 15 mV in the margin bench. The offset and sense benches
+       still clock on an ideal 100 ps edge: moved onto the macro's, their cost went over CI's
+       allowance (note 88); open, pending ``offset_sae_edge``
+     - offset on the macro's edge (not landed, note 88): 5.27 mV at tt against 5.45 mV landed,
+       5.10 at ss, 5.63 at ff (limit 10); fs and sf not run
    * - crossings
      - corners outside the five (ss cold, ff at 1.62 V and 85 C, passives against devices)
      - medium

@@ -118,7 +118,7 @@ library), Icarus Verilog, Magic, Netgen and KLayout, the sky130A kit under `$PDK
 (NumPy and gdstk, which the Makefile installs from PyPI if missing), and `signoff`, the sign-off
 command that judges every row: its last line is the verdict, and only SIGNOFF PASS is signed off.
 
-    make          # the layout, the macro bench at typical (tt, 1.80 V, 25 C, 200 and 250 MHz), doc/slot.png
+    make          # the layout, the macro bench at typical (tt, 1.80 V, 25 C, 200 MHz), doc/slot.png
     make test     # the tests: device tables, the macro figures' own test, layout, both sign-off runs
 
 `.ci/run` installs what the tests use and calls `make test`, then prints `signoff/pending`.
@@ -126,59 +126,59 @@ While designing, one bench at one corner: `signoff sim signoff/poplar-line.toml 
 `make levels` regenerates the generated levels in `cells/levels/`; `make crossings` runs the
 blocks' shortest benches at four corners outside the specification's five and writes
 `doc/crossings.md`, and `make mismatch` the margin bench under mismatch (20 seeds at tt) into
-`doc/mismatch.md` (both outside CI).
+`doc/mismatch.md`; `make stretch` runs the stretch rows (`signoff/stretch.toml`) and `make tight`
+the macro and margin benches at the tight settings (all four outside CI). After a CI run,
+`doc/results.py`, `doc/ci_cost.py` and `doc/edges.py` write the README's tables from its run
+folders, each naming the run.
 
-### CI time
+### CI's cost
 
-| what | time | where |
-|---|---|---|
-| clean-clone `.ci/run` of faa9c6d (both configurations, green), the macro deck the tree holds | **97.5 min** (5,852 s) | 8 cores at 2.0 GHz, 2026-12-23; over the project's 75 min (pending `ci_time`) |
-| the macro bench alone at tt, 200 MHz, as the tree holds it | **38.9 min** | the same machine, nothing else running |
-| clean-clone `.ci/run` of 858b9c3 (green), with a 1 ns step ceiling later rejected | 94.0 min (5,638 s) | the same machine, 2026-12-24 |
-| the macro bench alone at tt with that ceiling | 36.6 min | the same machine, nothing else running |
+CI is held within 200 CPU-minutes and 45 minutes on 8 cores (design review R24), so that it lands
+on a machine of 2 cores within the landing's 120 minutes. `make test` runs `JOBS` benches side by
+side beside the column configuration: one per core less one, at most as many as memory holds at
+2.2 GB a macro run, at least one (the Makefile; 7 on this machine's 8 cores and 24 GB). The stretch
+rows (250 MHz and 4 us of retention at every corner) left CI for `signoff/stretch.toml`.
 
-The clean-clone `.ci/run` of commit faa9c6d (2026-12-23, empty HOME, nothing else running, this
-machine's 8 cores at 2.0 GHz) took 97.5 min (5,852 s; 614 CPU-minutes) and ended green:
-poplar-line `SIGNOFF OPEN` (spec 21 of 26 items, the rest in `signoff/pending`; faults 3 of 3)
-and column `SIGNOFF PASS`. That is under the landing's 120 minutes but **over the 75 minutes
-the project holds CI to**, and far from the 30 it aims at. CI is two macro runs in series and
-the faults: seven slots hold the five 200 MHz runs first, the 250 MHz runs belong to a stretch
-row that the specification lists after the binding rows, so four of them start only when the
-200 MHz runs end (after about 44 min) and end after about 86; the faults take 10 min after the
-spec check (weak_cell at five corners, two at a time, for the dead-tail fault). Memory holds
-about seven macro runs side by side (2.2 GB each, the power bench 4.8 GB; on this 24 GB machine
-more runs at once had the kernel kill some), so `make test` runs 7 benches side by side (JOBS = 7)
-beside the column configuration's one.
+The macro bench alone at tt (200 MHz, `signoff sim signoff/poplar-line.toml macro --corner tt`;
+allowance 25 CPU-minutes). The first two rows ran on an earlier machine, the third on the one
+that ran the CI below; the third's iterations and time points equal the second's (129,549 and
+33,286 against 129,225 and 33,324) while its device load took 981 s against 663, so part of the
+difference is the machine, which the first two were not rerun on:
 
-The macro bench alone at tt (200 MHz, nothing else running, `signoff sim
-signoff/poplar-line.toml macro --corner tt --at fclk=200e6`, this machine's cores at 2.0 GHz):
-38.9 min with `.option xtrtol=7` (2026-12-23). Earlier, on a faster machine of the same kind, the
-tight run took 38.3 min and the first landing's bench (8 StrongARMs a half) 38 min, against the
-issue's "about 15" in an older README. A run is 16,382 equations and about 2,900 kit devices;
-at tt 128,906 iterations over 33,258 time points, three quarters of the transient in device
-evaluation (each kit device carries its own model cards, 2.2 GB a run). `xtrtol=7` is kept
-because every figure stayed within 7.4 % of the tight run at all five corners at 200 and 250 MHz
-with equal bit and latch errors (tolerance 10 %, note 41). Rejected against the same tolerance
-(notes 41, 45): device bypass (VREF drifted), reltol 2e-3 (latch_write up to 16 % off the tight
-run at ff) and a 1 ns step ceiling (36.6 min alone and CI 94.0 min, but latch_write 10.7 % and
-10.9 % off at fs and sf). Lumping the wordlines' RC, vntol and abstol left the time points or
-iterations as they were. Under 75 min would need a macro run near 30 min at full load, and the
-bench's circuit is what the architecture names (every StrongARM a separate instance, review
-R10): `ci_time` stays pending after these three attempts, with its best figure.
+| deck | minutes | CPU-minutes | memory | kit device lines | run |
+|---|---|---|---|---|---|
+| before: every StrongARM and wordline finger its own device (faa9c6d) | 38.9 | about 38.9 | 2.2 GB | 2,917 | 2026-12-23, the same earlier machine, nothing else running |
+| after: load copies (m=9) and merged fingers (m=2) (note 80) | 15.4 | 15.4 | 1.37 GB | 1,845 | 2026-12-24, an earlier machine of this kind (8 cores at 2.0 GHz), other benches beside it |
+| as the tree holds it (also the precharge copies and the heavier RWL estimate, note 92) | 22.4 | 22.4 | 1.37 GB | 1,853 | 2026-12-24, build/alone_tt, on this session's machine (AMD EPYC, 8 cores at 2.45 GHz), nothing else running |
 
-The column benches (margin, weak_cell, neighbour, the column configuration's margin) were the
-other half of CI. Their reads now end after their own sense, step at 50 ps only over the senses
-(note 42), and the code pick reads without the load columns (note 43): the margin bench at tt
-needed 4.2 min beside six other runs, against 12.3 min alone before.
-
-### CI's cost per bench
-
-CPU-minutes of the clean-clone CI run per bench and per fault, against the allowances of
-design review R24 (200 CPU-minutes in all): `python3 doc/ci_cost.py RUN_NAME README.md` after
-`.ci/run`, from signoff's run folders. Not yet generated from a clean-clone run.
+The per-bench table below is written by `python3 doc/ci_cost.py RUN_NAME README.md` from the
+clean-clone CI run's signoff folders: a command bench's CPU from the `cpu.txt` that
+`benches/ngrun.py` writes at its exit, a deck bench's from its log's first to last write.
 
 <!-- ci cost: generated by doc/ci_cost.py; do not edit -->
 <!-- end of ci cost -->
+
+### Drive edges
+
+The column benches drive their lines through the IP's own wl_driver and ctl_buf with the
+macro's wire loads (design review R25, note 86). Each edge of the read each bench judges (the
+margin bench: the worse of its one and zero reads; the macro: row 10 of half E's critical column,
+line 2), margin bench against macro, and whether it lies within 10 % of the macro's, written
+by `python3 doc/edges.py RUN_NAME README.md` from the CI run named. The precharge release after
+RWL is the one edge outside 10 % (pending `drive_edges`, note 92).
+
+<!-- edges: generated by doc/edges.py; do not edit -->
+<!-- end of edges -->
+
+### Stretch rows (`make stretch`)
+
+The specification's stretch rows (line_delay at 250 MHz, retention after 4 us, every corner) are
+judged by `signoff run signoff/stretch.toml`, outside CI: it shares the cells and the macro and
+retention benches with `signoff/poplar-line.toml` through `signoff/common.toml`. The table is
+written by `python3 doc/results.py --stretch RUN_NAME README.md`.
+
+<!-- stretch: generated by doc/results.py; do not edit -->
+<!-- end of stretch -->
 
 ### Tight settings (`make tight`)
 
@@ -214,12 +214,12 @@ Run: `make tight` (doc/tight.py) of 2026-12-24 on commit 06eb18a with uncommitte
 | folder | what |
 |---|---|
 | `cells/` | one block a file, hand-written ngspice subcircuits with the reason for each size |
-| `cells/levels/` | the levels above the blocks: column and column_x3 (the drawn cells' LVS references), sense_ref, sense_load (the other columns' read paths on VREF and SAE), macro and power (generated by `macro.py` and `power.py` from `wires.py`), seq_cosim (generated by `seq_cosim.py`) |
+| `cells/levels/` | the levels above the blocks: column and column_x3 (the drawn cells' LVS references), sense_ref, sense_load (the other columns' read paths on VREF and SAE), load_copies (m=N copies, generated by `copies.py`), drives (the column benches' drivers and lines, generated by `drives.py`), macro and power (generated by `macro.py` and `power.py` from `wires.py`), seq_cosim (generated by `seq_cosim.py`) |
 | `rtl/` | `seq.sv` (the sequencer, synthesisable) and `macro_beh.sv` (behavioural array for the rtl bench) |
 | `layout/` | `column.py` (gdstk: the column and column_x3), `plot.py` (doc/column.png) |
 | `benches/` | the benches the sign-off runs (decks and command scripts; `ngrun.py` holds what the command benches share, `trim_pick.py` the code pick) |
 | `tables/` | device sweeps from the kit: gm/ID, current density, gain, Cgg, fT, FO4 delay, each corner's skew (R1), gate loads; output in `tables/out/` |
 | `tests/` | `cases/`: the macro bench's seeded pattern and its generator; `faults/`: the planted faults (patches); `macro_post_test.py`: the macro figures on synthetic waveforms |
-| `signoff/` | the two sign-off configurations (`poplar-line.toml`, `column.toml`), their locked limits, `crossings.toml` (outside CI) and the pending list |
-| `doc/` | the review table (`design_review.rst`), `crossings.md` and `mismatch.md` (generated, with their generators), `results.py` (the README's results table), plots |
+| `signoff/` | the sign-off configurations (`poplar-line.toml` and `column.toml` in CI, `stretch.toml` outside it, sharing `common.toml`), their locked limits, `crossings.toml` (outside CI) and the pending list |
+| `doc/` | the review table (`design_review.rst`), the blocks' derivations (`blocks.md`), `crossings.md` and `mismatch.md` (generated, with their generators), the README's table writers (`results.py`, `ci_cost.py`, `edges.py`, `tight.py`, sharing `readme.py`), plots |
 | `notes/` | design failures met on the way, with cause and fix |
