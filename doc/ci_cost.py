@@ -40,7 +40,7 @@ PARTS = [
     ("power (tt)", 15, ("power",)),
     ("column benches and the column configuration", 30, ("margin", "retention", "weak_cell", "neighbour")),
     ("short benches", 10, ("offset", "sense", "ref_ac", "wbl_latch", "wl_driver", "startup", "rtl", "cell",
-                           "equivalence", "load_equivalence")),
+                           "load_eq", "load_eq_col")),
     ("faults, model, flow, layout checks", 20, ("model", "flow")),
 ]
 TOTAL = 200

@@ -200,7 +200,7 @@ whose run misses its budget says so and stands in ``signoff/pending``.
        VREF at the next sense within 0.5 mV) at every corner: errors near 1e-5 %, 0 mV; a
        nine-times-wide copy misses by 16.2 % at ss (note 80). Macro alone at tt 38.9 -> 15.4
        CPU-minutes, 1,845 device lines (was 2,917), every figure equal but ff's vref_err (0.04
-       mV) and latch_slack (12 ps). CI's table: README, "CI's cost per bench" (CI_FIGURE)
+       mV) and latch_slack (12 ps). clean-clone CI of c748898: 29.9 min and 177 CPU-minutes on 8 cores, green (README, "CI's cost")
    * - R25
      - the binding read margin was judged on ideal wordline, precharge and SAE edges
      - high
@@ -209,7 +209,8 @@ whose run misses its budget says so and stands in ``signoff/pending``.
        rbl_precharge (``cells/levels/drives.spice``, generated; note 86)
      - margin and macro print the judged read's edges; README table "Drive edges" at five
        corners. read_margin 286.3 (ss) .. 352.3 mV (ff), hold0 >= 133.8 mV, weak_ok 1,
-       neighbour >= 273.8 mV on the new drives. EDGES_FIGURE
+       neighbour >= 273.8 mV on the new drives; every edge within 10 % of the macro's but the
+       precharge release at tt and ff (pending ``drive_edges``, note 92)
    * - R26
      - the trim's window must be the worst cell's over the operating range
      - high
@@ -230,7 +231,8 @@ whose run misses its budget says so and stands in ``signoff/pending``.
      - allowances per figure (errors equal; margins, hold0, hold1, VREF error within 2 mV; times
        within 10 % only twice that from the limit); ``make tight`` (benches/ngrun.py ``tight``,
        doc/tight.py) reruns macro and margin at the tight settings outside CI
-     - README table "Tight settings" TIGHT_FIGURE
+     - README table "Tight settings": a test at tt on the margin bench only (hold1 9.0 mV off,
+       note 91); ``make tight`` on c748898 was started and stopped unfinished at this session's end
    * - SAE edge (third review's follow-up)
      - ctl_buf's output stage (8/4) is sized for about 150 fF; SAE's line is about 484 fF, so
        SAE rises in 566 (ff) .. 899 ps (ss) at the cell
