@@ -199,8 +199,10 @@ whose run misses its budget says so and stands in ``signoff/pending``.
      - rows ``load_eq_*`` and ``load_eq_col_*`` (charge per sense from VREF and SAE within 1 %,
        VREF at the next sense within 0.5 mV) at every corner: errors near 1e-5 %, 0 mV; a
        nine-times-wide copy misses by 16.2 % at ss (note 80). Macro alone at tt 38.9 -> 15.4
-       CPU-minutes, 1,845 device lines (was 2,917), every figure equal but ff's vref_err (0.04
-       mV) and latch_slack (12 ps). clean-clone CI of c748898: 29.9 min and 177 CPU-minutes on 8 cores, green (README, "CI's cost")
+       CPU-minutes on an earlier machine, 1,845 device lines (was 2,917), every figure equal but
+       ff's vref_err (0.04 mV) and latch_slack (12 ps); the deck as it stands 22.4 CPU-minutes on
+       the machine of the CI runs. Clean-clone CI: README, "CI's cost", with the per-bench table;
+       power and the short benches over their parts' allowances (pending ``ci_cost_parts``)
    * - R25
      - the binding read margin was judged on ideal wordline, precharge and SAE edges
      - high
@@ -208,8 +210,8 @@ whose run misses its budget says so and stands in ``signoff/pending``.
        column's wordline RC) and ctl_buf with the macro's wire loads, precharge through
        rbl_precharge (``cells/levels/drives.spice``, generated; note 86)
      - margin and macro print the judged read's edges; README table "Drive edges" at five
-       corners. read_margin 286.3 (ss) .. 352.3 mV (ff), hold0 >= 133.8 mV, weak_ok 1,
-       neighbour >= 273.8 mV on the new drives; every edge within 10 % of the macro's but the
+       corners. On the new drives (clean-clone CI of c748898): read_margin 286.4 (fs) .. 352.2 mV,
+       hold0 >= 133.8 mV, hold1 >= 912.9 mV, weak_ok 1, neighbour >= 273.8 mV; every edge within 10 % of the macro's but the
        precharge release at tt and ff (pending ``drive_edges``, note 92)
    * - R26
      - the trim's window must be the worst cell's over the operating range
