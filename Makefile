@@ -12,11 +12,11 @@
 SHELL := /bin/bash
 CONFIG := signoff/poplar-line.toml
 PY ?= python3
-# runs side by side: one per core (the column configuration's few short runs share them; one core
-# less left 2 cores at one run, note 93), at most as many as memory holds at 2.2 GB a macro run
-# (note 41), at least one
+# runs side by side: one per core less the one the column configuration takes beside them (on 8
+# cores, 8 runs cost 23 % more CPU than 7), but both cores of a 2-core machine (note 93); at most
+# as many as memory holds at 2.2 GB a macro run (note 41), at least one
 JOBS ?= $(shell c=$$(nproc); m=$$(awk '/MemTotal/ {print int(($$2 / 1048576 - 1) / 2.2)}' /proc/meminfo); \
-          j=$$(( c < m ? c : m )); echo $$(( j < 1 ? 1 : j )))
+          j=$$(( c > 2 ? c - 1 : c )); j=$$(( j < m ? j : m )); echo $$(( j < 1 ? 1 : j )))
 
 .PHONY: all levels tables layout macro test signoff crossings mismatch stretch tight pending clean
 all: macro

@@ -244,7 +244,7 @@ whose run misses its budget says so and stands in ``signoff/pending``.
        still clock on an ideal 100 ps edge: moved onto the macro's, their cost went over CI's
        allowance (note 88); open, pending ``offset_sae_edge``
      - offset on the macro's edge (not landed, note 88): 5.27 mV at tt against 5.45 mV landed,
-       5.10 at ss, 5.63 at ff (limit 10); fs and sf not run
+       5.10 at ss, 5.63 at ff, 5.13 at fs (limit 10); sf not run
    * - crossings
      - corners outside the five (ss cold, ff at 1.62 V and 85 C, passives against devices)
      - medium

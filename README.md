@@ -139,9 +139,9 @@ folders, each naming the run.
 
 CI is held within 200 CPU-minutes and 45 minutes on 8 cores (design review R24), so that it lands
 on a machine of 2 cores within the landing's 120 minutes. `make test` runs `JOBS` benches side by
-side, the column configuration's few short runs beside them: one per core, at most as many as
-memory holds at 2.2 GB a macro run, at least one (the Makefile; 8 on this machine's 8 cores and
-24 GB, 2 on a machine of 2 cores, note 93). The stretch
+side, the column configuration's few short runs beside them: one per core less one, but both
+cores of a 2-core machine, at most as many as memory holds at 2.2 GB a macro run, at least one
+(the Makefile; 7 on this machine's 8 cores and 24 GB, 2 on a machine of 2 cores, note 93). The stretch
 rows (250 MHz and 4 us of retention at every corner) left CI for `signoff/stretch.toml`.
 
 The macro bench alone at tt (200 MHz, `signoff sim signoff/poplar-line.toml macro --corner tt`;

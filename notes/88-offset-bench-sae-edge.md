@@ -18,8 +18,9 @@ away from the trip points is made before SAE falls.
 | tt | 5.45 mV | 5.27 mV | 598 ps (sense bench) |
 | ss | (not run) | 5.10 mV | 732 .. 953 ps |
 | ff | (not run) | 5.63 mV | |
+| fs | (not run) | 5.13 mV | |
 
-fs and sf were stopped unfinished. The sense bench on the new edge: sense_ns 0.53 to 1.04 ns
+sf was stopped unfinished (fs finished after this note's first version). The sense bench on the new edge: sense_ns 0.53 to 1.04 ns
 over the five corners (it has no row; the crossings use it).
 
 Why it did not land: a sample took 24 CPU-seconds against 10 (the longer period and the 39
