@@ -233,8 +233,10 @@ whose run misses its budget says so and stands in ``signoff/pending``.
      - allowances per figure (errors equal; margins, hold0, hold1, VREF error within 2 mV; times
        within 10 % only twice that from the limit); ``make tight`` (benches/ngrun.py ``tight``,
        doc/tight.py) reruns macro and margin at the tight settings outside CI
-     - README table "Tight settings": a test at tt on the margin bench only (hold1 9.0 mV off,
-       note 91); ``make tight`` on c748898 was started and stopped unfinished at this session's end
+     - README table "Tight settings", ``make tight``'s figures on 55b89ab at five corners against
+       ``signoff sim`` of macro and margin at CI's settings: 198 of 200 within their allowance;
+       margin1_mv 5.5 mV off at ss and 2.7 at fs (pending tight_margin1); hold1 within 0.3 mV
+       (9.0 mV off in the first test at tt, note 91)
    * - SAE edge (third review's follow-up)
      - ctl_buf's output stage (8/4) is sized for about 150 fF; SAE's line is about 484 fF, so
        SAE rises in 566 (ff) .. 899 ps (ss) at the cell

@@ -24,7 +24,8 @@ the table when a figure is outside its allowance.
 
 usage: doc/tight.py [--benches macro,margin] [--corners tt,ss,ff,fs,sf] [-j 5]
                     [--asrun build/signoff/poplar-line] [--from-sim] [--no-run] [--readme README.md]
---from-sim takes the as-run figures from a `signoff sim` folder (no report.json), for a test;
+--from-sim takes the as-run figures from a `signoff sim` folder of the same benches and corners
+(no report.json), in place of a whole `signoff run`;
 --no-run builds the table from the tight folders already in build/tight.
 """
 import argparse
@@ -163,7 +164,8 @@ def main():
         fail("no as-run folder %s/spec: run `signoff run %s` first" % (a.asrun, CONFIG))
     report = os.path.join(asrun, "report.json")
     if a.from_sim:
-        source = "`signoff sim` in %s (a test: not a `signoff run`)" % a.asrun
+        source = ("`signoff sim %s %s` at CI's settings in %s (the benches as CI runs them, not a whole "
+                  "`signoff run`)" % (CONFIG, " ".join(benches), a.asrun))
     else:
         if not os.path.isfile(report):
             fail("%s has no report.json: the last `signoff run` of %s did not end" % (a.asrun, CONFIG))
