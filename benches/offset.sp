@@ -32,7 +32,9 @@ XSL outp outn q vdd 0 sense_latch
 .control
 set num_threads=1
 save v(q) v(inp) v(inn) v(vdd) @m.xsa.xm1.msky130_fd_pr__nfet_01v8[vth] @m.xsa.xm2.msky130_fd_pr__nfet_01v8[vth]
-tran 10p 412n
+* step ceiling 50 ps (tstep alone held every step to 10 ps); the latch's decision steps are
+* set by the truncation error: sigma of 20 samples 5.39 against 5.32 mV at 10 ps (note 94)
+tran 10p 412n 0 50p
 * a uniform 10 ps grid; all the work below is done in this plot
 linearize v(q) v(inp) v(inn) v(vdd) @m.xsa.xm1.msky130_fd_pr__nfet_01v8[vth] @m.xsa.xm2.msky130_fd_pr__nfet_01v8[vth]
 

@@ -24,6 +24,7 @@ poplar-line ref_ac: sense reference follower, loop gain at both trim ends, tap e
 * Each measure is checked: a failed one prints a failing value (pm_deg = -999, tap_err_mv = 999,
 * ref_uw = 9999) and says why.
 .include $ROOT/cells/levels/sense_ref.spice
+.include $ROOT/cells/levels/load_copies.spice
 
 Vdd VDD 0 {vdd}
 Vdda VDDA 0 {vdd}
@@ -72,88 +73,17 @@ Co3 VO3 0 7f
 Ro4 VO3 VO4 45
 Co4 VO4 0 7f
 
-* the 80 StrongARMs: SAE low, INP at VDD, INN on the wire, outputs each their own
+* the 80 StrongARMs: SAE low, INP at VDD, INN on the wire; the ten at each segment as one load
+* copy (strongarm_x10: m=10 on each kit device line, cells/levels/load_copies.spice, R24)
 Vsae SAE 0 0
-XSE1_0 SAE VDDA VE1 OPE1_0 ONE1_0 VDDA 0 strongarm
-XSE1_1 SAE VDDA VE1 OPE1_1 ONE1_1 VDDA 0 strongarm
-XSE1_2 SAE VDDA VE1 OPE1_2 ONE1_2 VDDA 0 strongarm
-XSE1_3 SAE VDDA VE1 OPE1_3 ONE1_3 VDDA 0 strongarm
-XSE1_4 SAE VDDA VE1 OPE1_4 ONE1_4 VDDA 0 strongarm
-XSE1_5 SAE VDDA VE1 OPE1_5 ONE1_5 VDDA 0 strongarm
-XSE1_6 SAE VDDA VE1 OPE1_6 ONE1_6 VDDA 0 strongarm
-XSE1_7 SAE VDDA VE1 OPE1_7 ONE1_7 VDDA 0 strongarm
-XSE1_8 SAE VDDA VE1 OPE1_8 ONE1_8 VDDA 0 strongarm
-XSE1_9 SAE VDDA VE1 OPE1_9 ONE1_9 VDDA 0 strongarm
-XSE2_0 SAE VDDA VE2 OPE2_0 ONE2_0 VDDA 0 strongarm
-XSE2_1 SAE VDDA VE2 OPE2_1 ONE2_1 VDDA 0 strongarm
-XSE2_2 SAE VDDA VE2 OPE2_2 ONE2_2 VDDA 0 strongarm
-XSE2_3 SAE VDDA VE2 OPE2_3 ONE2_3 VDDA 0 strongarm
-XSE2_4 SAE VDDA VE2 OPE2_4 ONE2_4 VDDA 0 strongarm
-XSE2_5 SAE VDDA VE2 OPE2_5 ONE2_5 VDDA 0 strongarm
-XSE2_6 SAE VDDA VE2 OPE2_6 ONE2_6 VDDA 0 strongarm
-XSE2_7 SAE VDDA VE2 OPE2_7 ONE2_7 VDDA 0 strongarm
-XSE2_8 SAE VDDA VE2 OPE2_8 ONE2_8 VDDA 0 strongarm
-XSE2_9 SAE VDDA VE2 OPE2_9 ONE2_9 VDDA 0 strongarm
-XSE3_0 SAE VDDA VE3 OPE3_0 ONE3_0 VDDA 0 strongarm
-XSE3_1 SAE VDDA VE3 OPE3_1 ONE3_1 VDDA 0 strongarm
-XSE3_2 SAE VDDA VE3 OPE3_2 ONE3_2 VDDA 0 strongarm
-XSE3_3 SAE VDDA VE3 OPE3_3 ONE3_3 VDDA 0 strongarm
-XSE3_4 SAE VDDA VE3 OPE3_4 ONE3_4 VDDA 0 strongarm
-XSE3_5 SAE VDDA VE3 OPE3_5 ONE3_5 VDDA 0 strongarm
-XSE3_6 SAE VDDA VE3 OPE3_6 ONE3_6 VDDA 0 strongarm
-XSE3_7 SAE VDDA VE3 OPE3_7 ONE3_7 VDDA 0 strongarm
-XSE3_8 SAE VDDA VE3 OPE3_8 ONE3_8 VDDA 0 strongarm
-XSE3_9 SAE VDDA VE3 OPE3_9 ONE3_9 VDDA 0 strongarm
-XSE4_0 SAE VDDA VE4 OPE4_0 ONE4_0 VDDA 0 strongarm
-XSE4_1 SAE VDDA VE4 OPE4_1 ONE4_1 VDDA 0 strongarm
-XSE4_2 SAE VDDA VE4 OPE4_2 ONE4_2 VDDA 0 strongarm
-XSE4_3 SAE VDDA VE4 OPE4_3 ONE4_3 VDDA 0 strongarm
-XSE4_4 SAE VDDA VE4 OPE4_4 ONE4_4 VDDA 0 strongarm
-XSE4_5 SAE VDDA VE4 OPE4_5 ONE4_5 VDDA 0 strongarm
-XSE4_6 SAE VDDA VE4 OPE4_6 ONE4_6 VDDA 0 strongarm
-XSE4_7 SAE VDDA VE4 OPE4_7 ONE4_7 VDDA 0 strongarm
-XSE4_8 SAE VDDA VE4 OPE4_8 ONE4_8 VDDA 0 strongarm
-XSE4_9 SAE VDDA VE4 OPE4_9 ONE4_9 VDDA 0 strongarm
-XSO1_0 SAE VDDA VO1 OPO1_0 ONO1_0 VDDA 0 strongarm
-XSO1_1 SAE VDDA VO1 OPO1_1 ONO1_1 VDDA 0 strongarm
-XSO1_2 SAE VDDA VO1 OPO1_2 ONO1_2 VDDA 0 strongarm
-XSO1_3 SAE VDDA VO1 OPO1_3 ONO1_3 VDDA 0 strongarm
-XSO1_4 SAE VDDA VO1 OPO1_4 ONO1_4 VDDA 0 strongarm
-XSO1_5 SAE VDDA VO1 OPO1_5 ONO1_5 VDDA 0 strongarm
-XSO1_6 SAE VDDA VO1 OPO1_6 ONO1_6 VDDA 0 strongarm
-XSO1_7 SAE VDDA VO1 OPO1_7 ONO1_7 VDDA 0 strongarm
-XSO1_8 SAE VDDA VO1 OPO1_8 ONO1_8 VDDA 0 strongarm
-XSO1_9 SAE VDDA VO1 OPO1_9 ONO1_9 VDDA 0 strongarm
-XSO2_0 SAE VDDA VO2 OPO2_0 ONO2_0 VDDA 0 strongarm
-XSO2_1 SAE VDDA VO2 OPO2_1 ONO2_1 VDDA 0 strongarm
-XSO2_2 SAE VDDA VO2 OPO2_2 ONO2_2 VDDA 0 strongarm
-XSO2_3 SAE VDDA VO2 OPO2_3 ONO2_3 VDDA 0 strongarm
-XSO2_4 SAE VDDA VO2 OPO2_4 ONO2_4 VDDA 0 strongarm
-XSO2_5 SAE VDDA VO2 OPO2_5 ONO2_5 VDDA 0 strongarm
-XSO2_6 SAE VDDA VO2 OPO2_6 ONO2_6 VDDA 0 strongarm
-XSO2_7 SAE VDDA VO2 OPO2_7 ONO2_7 VDDA 0 strongarm
-XSO2_8 SAE VDDA VO2 OPO2_8 ONO2_8 VDDA 0 strongarm
-XSO2_9 SAE VDDA VO2 OPO2_9 ONO2_9 VDDA 0 strongarm
-XSO3_0 SAE VDDA VO3 OPO3_0 ONO3_0 VDDA 0 strongarm
-XSO3_1 SAE VDDA VO3 OPO3_1 ONO3_1 VDDA 0 strongarm
-XSO3_2 SAE VDDA VO3 OPO3_2 ONO3_2 VDDA 0 strongarm
-XSO3_3 SAE VDDA VO3 OPO3_3 ONO3_3 VDDA 0 strongarm
-XSO3_4 SAE VDDA VO3 OPO3_4 ONO3_4 VDDA 0 strongarm
-XSO3_5 SAE VDDA VO3 OPO3_5 ONO3_5 VDDA 0 strongarm
-XSO3_6 SAE VDDA VO3 OPO3_6 ONO3_6 VDDA 0 strongarm
-XSO3_7 SAE VDDA VO3 OPO3_7 ONO3_7 VDDA 0 strongarm
-XSO3_8 SAE VDDA VO3 OPO3_8 ONO3_8 VDDA 0 strongarm
-XSO3_9 SAE VDDA VO3 OPO3_9 ONO3_9 VDDA 0 strongarm
-XSO4_0 SAE VDDA VO4 OPO4_0 ONO4_0 VDDA 0 strongarm
-XSO4_1 SAE VDDA VO4 OPO4_1 ONO4_1 VDDA 0 strongarm
-XSO4_2 SAE VDDA VO4 OPO4_2 ONO4_2 VDDA 0 strongarm
-XSO4_3 SAE VDDA VO4 OPO4_3 ONO4_3 VDDA 0 strongarm
-XSO4_4 SAE VDDA VO4 OPO4_4 ONO4_4 VDDA 0 strongarm
-XSO4_5 SAE VDDA VO4 OPO4_5 ONO4_5 VDDA 0 strongarm
-XSO4_6 SAE VDDA VO4 OPO4_6 ONO4_6 VDDA 0 strongarm
-XSO4_7 SAE VDDA VO4 OPO4_7 ONO4_7 VDDA 0 strongarm
-XSO4_8 SAE VDDA VO4 OPO4_8 ONO4_8 VDDA 0 strongarm
-XSO4_9 SAE VDDA VO4 OPO4_9 ONO4_9 VDDA 0 strongarm
+XSE1 SAE VDDA VE1 OPE1 ONE1 VDDA 0 strongarm_x10
+XSE2 SAE VDDA VE2 OPE2 ONE2 VDDA 0 strongarm_x10
+XSE3 SAE VDDA VE3 OPE3 ONE3 VDDA 0 strongarm_x10
+XSE4 SAE VDDA VE4 OPE4 ONE4 VDDA 0 strongarm_x10
+XSO1 SAE VDDA VO1 OPO1 ONO1 VDDA 0 strongarm_x10
+XSO2 SAE VDDA VO2 OPO2 ONO2 VDDA 0 strongarm_x10
+XSO3 SAE VDDA VO3 OPO3 ONO3 VDDA 0 strongarm_x10
+XSO4 SAE VDDA VO4 OPO4 ONO4 VDDA 0 strongarm_x10
 
 .control
 set num_threads=1

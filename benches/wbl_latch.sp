@@ -107,23 +107,39 @@ echo "write_ns = $&write_ns"
 echo "write_slack_ns = $&write_slack_ns"
 echo "hold_ok = $&hold_ok"
 
-* step WD later against the same WCS (loop state in shell variables: each tran is a new plot)
-set tcqmax = 0
-foreach tq 1.0e-9 1.1e-9 1.2e-9 1.3e-9 1.4e-9 1.5e-9 1.6e-9 1.7e-9 1.8e-9 1.9e-9 2.0e-9 2.1e-9 2.2e-9
-  alterparam tcq = $tq
-  reset
-  tran 5p 35n
-  let v90 = 0.9*vddc
-  let v10 = 0.1*vddc
-  let h1 = -1
-  let h0 = 9
-  meas tran h1 find v(wbl) at=12.5n
-  meas tran h0 find v(wbl) at=27.5n
-  if (h1 ge v90) and (h0 le v10)
-    set tcqmax = $tq
+* step WD later against the same WCS: tcq = 1.0 + 0.1 i ns, i = 0..12, by bisection (a later WD
+* only shortens the hold, so the held steps are the low ones): four trans in place of thirteen;
+* lo is the latest held step found (-1: none), hi the earliest failed (13: none); loop state in
+* shell variables, as each tran is a new plot
+set lo = -1
+set hi = 13
+repeat 4
+  let span = $hi - ($lo)
+  if span > 1
+    let mid = floor(($hi + ($lo))/2)
+    let tqv = 1e-9 + mid*0.1e-9
+    set midi = "$&mid"
+    alterparam tcq = $&tqv
+    reset
+    tran 5p 35n
+    let v90 = 0.9*vddc
+    let v10 = 0.1*vddc
+    let h1 = -1
+    let h0 = 9
+    meas tran h1 find v(wbl) at=12.5n
+    meas tran h0 find v(wbl) at=27.5n
+    if (h1 ge v90) and (h0 le v10)
+      set lo = "$midi"
+    else
+      set hi = "$midi"
+    end
   end
 end
-let tcq_max_ns = 1e9*$tcqmax
+let tcqmax = 0
+if $lo > -1
+  let tcqmax = 1e-9 + $lo*0.1e-9
+end
+let tcq_max_ns = 1e9*tcqmax
 echo "tcq_max_ns = $&tcq_max_ns"
 .endc
 .end

@@ -18,6 +18,8 @@ KIT = "sky130_fd_pr__"
 
 # the nine load StrongARMs on each critical column's RBL in the macro (cells/levels/macro.py)
 COPIES = [("strongarm_x9", "strongarm", 9, "cells/strongarm.spice"),
+          # ref_ac's ten StrongARMs at each VREF wire segment (idle, SAE low)
+          ("strongarm_x10", "strongarm", 10, "cells/strongarm.spice"),
           # their nine precharge devices on PRE_N
           ("rbl_precharge_x9", "rbl_precharge", 9, "cells/rbl_precharge.spice"),
           # the column benches' other read paths: 39 on the bench column's half (37 beside
