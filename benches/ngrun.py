@@ -127,6 +127,7 @@ def run(bench, deck, tag, timeout=3600):
 # deck's changes, as (pattern, replacement, times it must match, what it is), for the deck
 # named by the call: the macro deck without `.option xtrtol=` (XSPICE's own trtol=1 then holds,
 # note 41) at the step ceiling as landed (the 100 ps output step, no maximum step; note 45);
+# the power bench's deck without it likewise (note 95);
 # the column read (benches/retention.sp, the margin bench's reads) at a 20 ps maximum step
 # throughout, without the breakpoint grid of note 42: the run that note 42 compares against.
 TIGHT = {
@@ -134,6 +135,10 @@ TIGHT = {
         (r"(?m)^\.option xtrtol=.*$", "* tight (benches/ngrun.py): no xtrtol, XSPICE's trtol=1 holds", 1,
          "an '.option xtrtol=' line"),
         (r"(?m)^tran \S+ \$&tstop\b.*$", "tran 100p $&tstop", 1, "a 'tran ... $&tstop' line"),
+    ],
+    "power.py": [
+        (r"(?m)^\.option xtrtol=.*$", "* tight (benches/ngrun.py): no xtrtol, XSPICE's trtol=1 holds", 1,
+         "an '.option xtrtol=' line"),
     ],
     "retention.sp": [
         (r"(?m)^tran \S+ \$&tstop\b.*$", "tran 20p $&tstop 0 20p", 1, "a 'tran ... $&tstop' line"),

@@ -98,6 +98,8 @@ def deck(new, old):
                  % (TP, TCQ, CODE))
     lines.append("* KLU: the netlist is large and has no .noise")
     lines.append(".option klu")
+    lines.append("* XSPICE's step control at xtrtol=7, as the macro deck (note 41); `--at tight=1` drops it (note 95)")
+    lines.append(".option xtrtol=7")
     # d_cosim loads ./seq, rtl/seq.sv compiled in the run folder (review R14)
     body = inline(".include $ROOT/cells/levels/seq_cosim.spice\n.include $ROOT/cells/levels/sense_ref.spice\n"
                   ".include $ROOT/cells/levels/power.spice")
@@ -190,6 +192,7 @@ def main():
     rng = np.random.Generator(np.random.PCG64(SEED))
     new, old = stimulus(rng)
     text, wave = deck(new, old)
+    text = ngrun.tight("power", text, "power.py")  # `--at tight=1` (R28): without xtrtol
     ngrun.compile_seq("power")
     path = os.path.join(run_dir, "power.sp")
     with open(path, "w") as f:
