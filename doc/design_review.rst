@@ -211,8 +211,10 @@ whose run misses its budget says so and stands in ``signoff/pending``.
        rbl_precharge (``cells/levels/drives.spice``, generated; note 86)
      - margin and macro print the judged read's edges; README table "Drive edges" at five
        corners. On the new drives (clean-clone CI of c748898): read_margin 286.4 (fs) .. 352.2 mV,
-       hold0 >= 133.8 mV, hold1 >= 912.9 mV, weak_ok 1, neighbour >= 273.8 mV; every edge within 10 % of the macro's but the
-       precharge release at tt and ff (pending ``drive_edges``, note 92)
+       hold0 >= 133.8 mV, hold1 >= 912.9 mV, weak_ok 1, neighbour >= 273.8 mV; as run, every edge within 10 % of the
+       macro's but the precharge release at tt and ff (+10.3, +14.7 %); at the tight settings
+       (``make tight`` on 55b89ab) every edge within 10 % at five corners, that one within 5 %
+       (note 92, fourth attempt)
    * - R26
      - the trim's window must be the worst cell's over the operating range
      - high
