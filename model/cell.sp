@@ -9,8 +9,8 @@ poplar-line model: the gain cell's device tables, storage capacitance, write lev
 * 3. SN's capacitance in the hold (WWL, RWL low, RBL precharged): a 10 ns ramp of SN
 * 4. the write: six cells, a one and a zero at MW gate shifts -dvw, 0, +dvw, written for
 *    3 cycles through WWL (edges of the wordline's far end), WBL turned opposite one cycle
-*    after WWL falls, then RWL rises with RBL at VDD: SN after WWL falls, after WBL turns,
-*    and after RWL's rise
+*    after WWL falls, then RWL rises with RBL at VDD, and RBL is then pulled to 0 V: SN after
+*    WWL falls, after WBL turns, after RWL's rise, and with RBL at 0 V
 .param dvw=0.066
 .param tp=5n
 .param twr={3*tp}
@@ -41,12 +41,16 @@ Vb0 B0 0 pwl(0 0 {tb} 0 {tb+50p} {vdd})
 .csparam t_stop={tr+2*tp}
 .csparam vdd_v={vdd}
 Vr RW 0 pwl(0 0 {tr} 0 {tr+trw} {vdd})
-X1n WW B1 RW VDD 0 S1N gc3t_sn
-X1m WWM B1 RW VDD 0 S1M gc3t_sn
-X1p WWP B1 RW VDD 0 S1P gc3t_sn
-X0n WW B0 RW VDD 0 S0N gc3t_sn
-X0m WWM B0 RW VDD 0 S0M gc3t_sn
-X0p WWP B0 RW VDD 0 S0P gc3t_sn
+* RBL at VDD through the write and the read's first 1.5 ns, then pulled to 0 V in 1 ns
+.param tf={tr+trw+1.5n}
+.csparam t_z={tf+1.5n}
+Vrb RB 0 pwl(0 {vdd} {tf} {vdd} {tf+1n} 0)
+X1n WW B1 RW RB 0 S1N gc3t_sn
+X1m WWM B1 RW RB 0 S1M gc3t_sn
+X1p WWP B1 RW RB 0 S1P gc3t_sn
+X0n WW B0 RW RB 0 S0N gc3t_sn
+X0m WWM B0 RW RB 0 S0M gc3t_sn
+X0p WWP B0 RW RB 0 S0P gc3t_sn
 .ic v(S1N)=0 v(S1M)=0 v(S1P)=0 v(S0N)={vdd} v(S0M)={vdd} v(S0P)={vdd}
 .control
 set num_threads=1
@@ -86,6 +90,8 @@ meas tran h0m find v(S0M) at=$&t_h
 meas tran h0p find v(S0P) at=$&t_h
 meas tran r1n find v(S1N) at=$&t_r
 meas tran r0n find v(S0N) at=$&t_r
+meas tran z1n find v(S1N) at=$&t_z
+meas tran z0n find v(S0N) at=$&t_z
 echo "write1_v = $&w1n"
 echo "write1_m_v = $&w1m"
 echo "write1_p_v = $&w1p"
@@ -100,5 +106,7 @@ echo "turn0_m_v = $&h0m"
 echo "turn0_p_v = $&h0p"
 echo "read1_v = $&r1n"
 echo "read0_v = $&r0n"
+echo "read1_rbl0_v = $&z1n"
+echo "read0_rbl0_v = $&z0n"
 .endc
 .end

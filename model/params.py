@@ -137,7 +137,7 @@ def cell_point(vdd, temp, sig, tag):
     v = ngrun.run("model", deck, "cell_%s" % tag)
     for k in ("write1_v", "write1_m_v", "write1_p_v", "write0_v", "write0_m_v", "write0_p_v",
               "turn1_v", "turn1_m_v", "turn1_p_v", "turn0_v", "turn0_m_v", "turn0_p_v",
-              "read1_v", "read0_v"):
+              "read1_v", "read0_v", "read1_rbl0_v", "read0_rbl0_v"):
         if k not in v:
             fail("model/cell.sp (%s): no %s printed" % (tag, k))
     rbl = _grid(0.0, vdd, 0.1)
@@ -171,6 +171,8 @@ def cell_point(vdd, temp, sig, tag):
         "turn0_v": [v["turn0_m_v"], v["turn0_v"], v["turn0_p_v"]],
         "lift1_v": v["read1_v"] - v["turn1_v"],
         "lift0_v": v["read0_v"] - v["turn0_v"],
+        "lift1_rbl0_v": v["read1_rbl0_v"] - v["turn1_v"],
+        "lift0_rbl0_v": v["read0_rbl0_v"] - v["turn0_v"],
     }
 
 

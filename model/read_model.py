@@ -17,8 +17,10 @@ in its sigmas, toward failing):
                       the opposite bit, measured at dVt_MW = -dvw, 0, +dvw; quadratic between.
   (3) hold            C_sn(SN) dSN/dt = -I_MW(SN, WBL = not b, gate -dVt_MW), for hold_s;
                       solved as t = integral of C_sn / I_MW dSN (`_settle`).
-  (4) read lift       SN_read = SN(hold) + lift_b (RWL's rise coupled onto SN, RBL at VDD).
-  (5) read bitline    C_rbl(V) dV/dt = -[I_stack(SN_read - dVt_MS, V, VDD - dVt_MR)
+  (4) read lift       SN_read(V) = SN(hold) + lift_b + (lift0_b - lift_b) (VDD - V) / VDD: RWL's
+                      rise coupled onto SN (lift_b, RBL at VDD), and RBL's fall through MS's
+                      drain (lift0_b, RBL pulled to 0 V), linear in RBL's voltage V.
+  (5) read bitline    C_rbl(V) dV/dt = -[I_stack(SN_read(V) - dVt_MS, V, VDD - dVt_MR)
                                         + 19 I_stack(SN_other, V, 0)]
                       from V = VDD + step_b over t_read_b: the read cell's stack against the
                       19 unread cells' leakage (they hold the opposite bit, nominal); step_b is
@@ -48,7 +50,7 @@ _TOP = {  # name: (low, high)
 }
 _POINT_SCALARS = {
     "vdd": (1.4, 2.2), "temp": (-55.0, 150.0), "dvw_v": (1e-4, 0.3),
-    "lift1_v": (-0.5, 0.5), "lift0_v": (-0.5, 0.5),
+    "lift1_v": (-0.5, 0.5), "lift0_v": (-0.5, 0.5), "lift1_rbl0_v": (-0.8, 0.5), "lift0_rbl0_v": (-0.8, 0.5),
     "rbl_step0_v": (-0.5, 0.5), "rbl_step1_v": (-0.5, 0.5),
     "vref_kick0_v": (-0.2, 0.2), "vref_kick1_v": (-0.2, 0.2),
     "t_read0_s": (1e-10, 1e-7), "t_read1_s": (1e-10, 1e-7), "kick_code": (0, 31),
@@ -246,9 +248,13 @@ class ReadModel:
     def _rbl_point(self, p, bit, hold_s, z, mw_dir):
         """(4), (5): RBL at SAE's start (V) at one measured point."""
         dw, ds, dr = self._shifts(bit, z, mw_dir)
-        sn = self._sn_hold(p, bit, hold_s, dw) + (p.lift1_v if bit else p.lift0_v)
+        sn = self._sn_hold(p, bit, hold_s, dw)
+        lift, lift0 = (p.lift1_v, p.lift1_rbl0_v) if bit else (p.lift0_v, p.lift0_rbl0_v)
         other = self._sn_hold(p, 1 - bit, hold_s, 0.0)
-        i = p.i_stack(sn - ds, p.vdd - dr) + N_UNREAD * p.i_stack(other, 0.0)
+        i = N_UNREAD * p.i_stack(other, 0.0)
+        for j, v in enumerate(p.stack_rbl_v):
+            sn_v = sn + lift + (lift0 - lift) * (p.vdd - v) / p.vdd
+            i[j] += p.i_stack(sn_v - ds, p.vdd - dr)[j]
         c = np.interp(p.stack_rbl_v, p.crbl_v, p.crbl_f)
         v0 = p.vdd + (p.rbl_step1_v if bit else p.rbl_step0_v)
         t = p.t_read1_s if bit else p.t_read0_s
@@ -276,10 +282,13 @@ class ReadModel:
         return self._rbl(0, vdd, temp, hold_s, sigma)
 
     def sn(self, bit, vdd, temp, hold_s, sigma=0.0):
-        """SN (V) at the read of a BIT, (1) to (4), MW's shift upward for a one."""
+        """SN (V) at SAE's start of a read of BIT, (1) to (4) at the model's RBL, MW's shift upward
+        for a one."""
         def f(p):
             dw = self._shifts(bit, sigma, 1.0)[0]
-            return (self._sn_hold(p, bit, hold_s, dw) + (p.lift1_v if bit else p.lift0_v)) / p.vdd
+            lift, lift0 = (p.lift1_v, p.lift1_rbl0_v) if bit else (p.lift0_v, p.lift0_rbl0_v)
+            v = self._rbl_point(p, bit, hold_s, sigma, 1.0)
+            return (self._sn_hold(p, bit, hold_s, dw) + lift + (lift0 - lift) * (p.vdd - v) / p.vdd) / p.vdd
         return self._blend(f, vdd, temp) * vdd
 
     # ---- (6) ----
