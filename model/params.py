@@ -14,6 +14,9 @@ $SIGNOFF_HEADER (the corner's process; supply and temperature replaced) and $SIG
                     the read's own edges and VREF's step from the other half's sense at SAE's
                     start, the time from RWL's rise to SAE's start, and VREF and its tap at all
                     32 codes (operating points)
+  model/col_write.sp  the column with its wordlines through wl_driver: SN of a one and a zero
+                    after the write, after WBL's turn, and against RBL once RWL has risen (the
+                    extraction's coupling onto SN; cell.sp gives their change with MW's shift)
 The mismatch sigmas (kit formula, cells/gc3t.spice's sizes; benches/weak_cell.py) and the sense
 offset sigma (kit formula on cells/strongarm.spice's pairs) need no simulation.
 Nothing is cached: every call simulates.
@@ -251,11 +254,55 @@ def edges_point(vdd, temp, code, sn_load, tag):
     return out
 
 
+def col_write_point(vdd, temp, tag, rbl_grid):
+    """model/col_write.sp: the write level, WBL's turn and the read lift against RBL, on the
+    column (its extraction where the netlist holds it)."""
+    title, body = _deck("col_write.sp")
+    deck = title + "\n" + ngrun.header(vdd, temp) + ngrun.fixtures(("ctl_buf", "wl_driver")) + \
+        ngrun.inline(body) + "\n"
+    pre = "colw_%s_" % tag
+    deck = deck.replace("wrdata ", "wrdata %s" % pre)
+    v = ngrun.run("model", deck, "colw_%s" % tag)
+    for k in ("write1_v", "write0_v", "turn1_v", "turn0_v", "pre1_v", "pre0_v", "read1_v", "read0_v"):
+        if k not in v:
+            fail("model/col_write.sp (%s): no %s printed" % (tag, k))
+    rows = _read_col(os.path.join(ngrun.run_dir(), pre + "col_write.txt"), 4)
+    out = dict((k, v[k]) for k in ("write1_v", "write0_v", "turn1_v", "turn0_v"))
+    for bit, (t0, t1, col) in ((1, (70e-9, 74e-9, 2)), (0, (85e-9, 89e-9, 3))):
+        ramp = sorted((r[1], r[col]) for r in rows if t0 <= r[0] <= t1)
+        if len(ramp) < 20 or ramp[0][0] > 0.05 or ramp[-1][0] < vdd - 0.05:
+            fail("model/col_write.sp (%s): RBL's ramp with row %d read is missing" % (tag, 1 - bit))
+        turn = v["pre%d_v" % bit]
+        xs, ys = [a for a, _ in ramp], [b - turn for _, b in ramp]
+        tab = []
+        for g in rbl_grid:
+            if g >= xs[-1]:
+                tab.append(v["read%d_v" % bit] - turn)
+            else:
+                j = max(i for i in range(len(xs)) if xs[i] <= g) if g >= xs[0] else 0
+                k = min(j + 1, len(xs) - 1)
+                f = 0.0 if xs[k] == xs[j] else (g - xs[j]) / (xs[k] - xs[j])
+                tab.append(ys[j] + f * (ys[k] - ys[j]))
+        out["lift%d_tab_v" % bit] = tab
+        out["lift%d_v" % bit] = v["read%d_v" % bit] - turn  # against SN just before RWL rises
+    return out
+
+
 def point(vdd, temp, code, tag):
-    """Every measured parameter at one supply and temperature (the corner's process)."""
+    """Every measured parameter at one supply and temperature (the corner's process): levels,
+    turns and lifts from the column; their change with MW's gate shift from the cell alone."""
     sig = sigmas()
     p = {"vdd": vdd, "temp": temp}
-    p.update(cell_point(vdd, temp, sig, tag))
+    cell = cell_point(vdd, temp, sig, tag)
+    col = col_write_point(vdd, temp, tag, cell["stack_rbl_v"])
+    for k in ("write1_v", "write0_v", "turn1_v", "turn0_v"):
+        base = cell[k][1]
+        cell[k] = [col[k] + (x - base) for x in cell[k]]
+    for k in ("lift1_v", "lift0_v", "lift1_tab_v", "lift0_tab_v"):
+        cell[k] = col[k]
+    cell.pop("lift1_rbl0_v", None)
+    cell.pop("lift0_rbl0_v", None)
+    p.update(cell)
     p.update(rbl_cap_point(vdd, temp, tag))
     # the load copies' cells hold a one at its level after the write and WBL's turn
     p.update(edges_point(vdd, temp, code, p["turn1_v"][1], tag))

@@ -17,9 +17,8 @@ in its sigmas, toward failing):
                       the opposite bit, measured at dVt_MW = -dvw, 0, +dvw; quadratic between.
   (3) hold            C_sn(SN) dSN/dt = -I_MW(SN, WBL = not b, gate -dVt_MW), for hold_s;
                       solved as t = integral of C_sn / I_MW dSN (`_settle`).
-  (4) read lift       SN_read(V) = SN(hold) + lift_b + (lift0_b - lift_b) (VDD - V) / VDD: RWL's
-                      rise coupled onto SN (lift_b, RBL at VDD), and RBL's fall through MS's
-                      drain (lift0_b, RBL pulled to 0 V), linear in RBL's voltage V.
+  (4) read lift       SN_read(V) = SN(hold) + lift_b(V): RWL's rise and RBL's fall (to V)
+                      coupled onto SN, measured on the column against RBL's voltage V.
   (5) read bitline    C_rbl(V) dV/dt = -[I_stack(SN_read(V) - dVt_MS, V, VDD - dVt_MR)
                                         + 19 I_stack(SN_other, V, 0)]
                       from V = VDD + step_b over t_read_b: the read cell's stack against the
@@ -50,7 +49,7 @@ _TOP = {  # name: (low, high)
 }
 _POINT_SCALARS = {
     "vdd": (1.4, 2.2), "temp": (-55.0, 150.0), "dvw_v": (1e-4, 0.3),
-    "lift1_v": (-0.5, 0.5), "lift0_v": (-0.5, 0.5), "lift1_rbl0_v": (-0.8, 0.5), "lift0_rbl0_v": (-0.8, 0.5),
+    "lift1_v": (-0.5, 0.5), "lift0_v": (-0.5, 0.5),
     "rbl_step0_v": (-0.5, 0.5), "rbl_step1_v": (-0.5, 0.5),
     "vref_kick0_v": (-0.2, 0.2), "vref_kick1_v": (-0.2, 0.2),
     "t_read0_s": (1e-10, 1e-7), "t_read1_s": (1e-10, 1e-7), "kick_code": (0, 31),
@@ -62,6 +61,7 @@ _POINT_VECTORS = {  # name: (low, high, length or None)
     "crbl_v": (-0.5, 2.5, None), "crbl_f": (1e-16, 1e-11, None),
     "write1_v": (-0.5, 2.5, 3), "write0_v": (-0.5, 2.5, 3), "turn1_v": (-0.5, 2.5, 3), "turn0_v": (-0.5, 2.5, 3),
     "vref_dc_v": (0.0, 2.5, 32), "tap_v": (0.0, 2.5, 32),
+    "lift1_tab_v": (-1.0, 1.0, None), "lift0_tab_v": (-1.0, 1.0, None),
 }
 _POINT_TABLES = {  # name: (|value| bound, axes)
     "stack_a": (1e-2, ("stack_rwl_v", "stack_sn_v", "stack_rbl_v")),
@@ -115,6 +115,9 @@ class _Point:
             _check_axis(w + k, getattr(self, k))
         if len(self.csn_f) != len(self.csn_v) or len(self.crbl_f) != len(self.crbl_v):
             raise ValueError("parameter %scsn_f or crbl_f: length differs from its voltage grid" % w)
+        for k in ("lift1_tab_v", "lift0_tab_v"):
+            if len(getattr(self, k)) != len(self.stack_rbl_v):
+                raise ValueError("parameter %s%s: length differs from stack_rbl_v" % (w, k))
         for k, (bound, axes) in _POINT_TABLES.items():
             t = _get(d, k, w)
             shape = tuple(len(getattr(self, a)) for a in axes)
@@ -249,12 +252,11 @@ class ReadModel:
         """(4), (5): RBL at SAE's start (V) at one measured point."""
         dw, ds, dr = self._shifts(bit, z, mw_dir)
         sn = self._sn_hold(p, bit, hold_s, dw)
-        lift, lift0 = (p.lift1_v, p.lift1_rbl0_v) if bit else (p.lift0_v, p.lift0_rbl0_v)
+        lift = p.lift1_tab_v if bit else p.lift0_tab_v
         other = self._sn_hold(p, 1 - bit, hold_s, 0.0)
         i = N_UNREAD * p.i_stack(other, 0.0)
         for j, v in enumerate(p.stack_rbl_v):
-            sn_v = sn + lift + (lift0 - lift) * (p.vdd - v) / p.vdd
-            i[j] += p.i_stack(sn_v - ds, p.vdd - dr)[j]
+            i[j] += p.i_stack(sn + lift[j] - ds, p.vdd - dr)[j]
         c = np.interp(p.stack_rbl_v, p.crbl_v, p.crbl_f)
         v0 = p.vdd + (p.rbl_step1_v if bit else p.rbl_step0_v)
         t = p.t_read1_s if bit else p.t_read0_s
@@ -286,9 +288,9 @@ class ReadModel:
         for a one."""
         def f(p):
             dw = self._shifts(bit, sigma, 1.0)[0]
-            lift, lift0 = (p.lift1_v, p.lift1_rbl0_v) if bit else (p.lift0_v, p.lift0_rbl0_v)
+            lift = p.lift1_tab_v if bit else p.lift0_tab_v
             v = self._rbl_point(p, bit, hold_s, sigma, 1.0)
-            return (self._sn_hold(p, bit, hold_s, dw) + lift + (lift0 - lift) * (p.vdd - v) / p.vdd) / p.vdd
+            return (self._sn_hold(p, bit, hold_s, dw) + np.interp(v, p.stack_rbl_v, lift)) / p.vdd
         return self._blend(f, vdd, temp) * vdd
 
     # ---- (6) ----
