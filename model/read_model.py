@@ -28,7 +28,8 @@ in its sigmas, toward failing):
   (6) reference       VREF(code) = r(code) * VDD + e_f(code): the ladder's tap ratio r and the
                       follower's error e_f at the code (operating points);
                       VREF_sae,b = VREF(code) + k_b: what the other half's sense (its 40
-                      StrongARMs' kick) and this half's edges left on VREF at SAE's start.
+                      StrongARMs' kick) and this half's edges left on VREF at SAE's start,
+                      measured at one code (kick_code) and taken for every code.
   (7) margins         margin1 = VREF_sae,1 - RBL(one), margin0 = RBL(zero) - VREF_sae,0.
   (8) bit error       P_b = E_z[ Phi(-margin_b(z) / sigma_off) ], z ~ N(0, 1) (Gauss-Hermite),
                       sigma_off the StrongARM's offset sigma; ber = (P_0 + P_1) / 2.
@@ -137,8 +138,8 @@ class _Point:
     def i_stack(self, v_sn, v_rwl):
         """Read stack current (A) into RBL on the RBL grid, at SN and RWL (MS's and MR's gates)."""
         la = np.log(np.maximum(self.stack_a, 1e-30))
-        a = _interp_axis(la, self.stack_rwl_v, v_rwl, 0)
-        a = _interp_axis(a, self.stack_sn_v, v_sn, 0)
+        a = _interp_axis(la, self.stack_rwl_v, v_rwl)
+        a = _interp_axis(a, self.stack_sn_v, v_sn)
         return np.exp(a)
 
     def i_mw(self, wbl_high, v_gate):
@@ -146,11 +147,11 @@ class _Point:
         t = self.mw_wbl1_a if wbl_high else self.mw_wbl0_a
         sign = np.sign(np.sum(t))
         la = np.log(np.maximum(np.abs(t), 1e-30))
-        a = _interp_axis(la, self.mw_wwl_v, v_gate, 0)
+        a = _interp_axis(la, self.mw_wwl_v, v_gate)
         return sign * np.exp(a)
 
 
-def _interp_axis(arr, axis, x, dim):
+def _interp_axis(arr, axis, x):
     """ARR interpolated linearly along its first dimension at X (clamped to the grid)."""
     x = min(max(x, axis[0]), axis[-1])
     j = int(np.searchsorted(axis, x) - 1)

@@ -50,3 +50,15 @@ against -0.016 V at ss), which moves nothing while MS stays off. The model's dro
 schematic cell's SN capacitance, without the extraction's wire on SN: the hold of one line
 droops a few millivolts at most, but a long hold at ff and 85 C would droop faster in the model
 than on the column. Not yet compared against a transistor run at a long hold.
+
+## What it says of the worst cell (not checked on transistors)
+
+At fs (1.62 V, -20 C, code 16, one line of hold) the model reads the worst-of-1,600 one (all
+three devices at 3.227 sigma, MW the worse way) at RBL 1.308 V, margin1 24.3 mV before the
+sense offset. Fed the schematic cell's levels instead of the column's (as in the first model),
+the same equations give 1.070 V and 262.5 mV, near the weak_cell bench's 1.111 V and 219.6 mV on
+its schematic column (signoff sim weak_cell at fs). The weak_cell bench simulates the schematic
+column with the extraction's wire totals on RBL and WBL, not the extraction's coupling onto SN,
+so by the model it reads the worst cell's one about 200 mV more favourably than the drawn
+column would. A transistor read of a shifted cell on the extraction (not made: the extraction
+is flat, with no cell to swap) would settle it.
