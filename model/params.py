@@ -194,24 +194,18 @@ def rbl_cap_point(vdd, temp, tag):
     ngrun.run("model", deck, "cap_%s" % tag)
     rows = _read_col(os.path.join(ngrun.run_dir(), pre + "rbl_cap.txt"), 2)
     isink = 10e-6
+    fall = [(r[0], r[1]) for r in rows if r[0] > 1.55e-9]
+
+    def cross(x):
+        """First time RBL falls through X, interpolated."""
+        for (t0, v0), (t1, v1) in zip(fall, fall[1:]):
+            if v0 >= x > v1:
+                return t0 + (t1 - t0) * (v0 - x) / (v0 - v1)
+        fail("model/rbl_cap.sp (%s): RBL never fell through %.3f V" % (tag, x))
+
+    # C = I dt / dV over 50 mV around each grid point
     grid = _grid(0.1, vdd - 0.05, 0.05)
-    pts = [(rows[i][0], rows[i][1], rows[i + 1][0], rows[i + 1][1]) for i in range(len(rows) - 1)
-           if rows[i][0] > 1.5e-9]
-    cap = []
-    for g in grid:
-        seg = [(t0, v0, t1, v1) for (t0, v0, t1, v1) in pts if min(v0, v1) <= g < max(v0, v1)]
-        if not seg:
-            fail("model/rbl_cap.sp (%s): RBL never crossed %.2f V" % (tag, g))
-        t0, v0, t1, v1 = seg[0]
-        # slope over +-25 mV around the point
-        near = [(t, v) for (t, v) in ((r[0], r[1]) for r in rows) if abs(v - g) <= 0.025 and t > 1.5e-9]
-        tmin, tmax = min(near)[0], max(near)[0]
-        vmax = max(v for t, v in near if t == tmin)
-        vmin = min(v for t, v in near if t == tmax)
-        if tmax <= tmin or vmax <= vmin:
-            cap.append(isink * (t1 - t0) / max(v0 - v1, 1e-9))
-        else:
-            cap.append(isink * (tmax - tmin) / (vmax - vmin))
+    cap = [isink * (cross(g - 0.025) - cross(g + 0.025)) / 0.05 for g in grid]
     return {"crbl_v": grid, "crbl_f": cap}
 
 
