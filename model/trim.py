@@ -288,7 +288,7 @@ def where(at):
 
 def report(p):
     """The procedure's printout: name = value lines for the figures, then the windows."""
-    out = ["corner = %s" % p["corner"]]
+    out = ["# corner %s" % p["corner"]]
     for name, s in p["patterns"].items():
         out.append("# %s (one bit column; every bit alike): %d reads of a one, %d of a zero; WBL opposite up to %d/%d slots (one), "
                    "%d/%d (zero); up to %d leaking ones under a zero; up to %d neighbour columns "

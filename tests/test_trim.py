@@ -9,8 +9,8 @@ Cases (each prints ok or MISS; a miss is listed and fails the run, as does a cra
              and the zero's at 85 C (by hand from the equations), not at the test condition
   empty      the one's edge above the zero's: TrimError, and the command line exits 1 with FAIL
   above      centre 32.5 above the ladder: code 31, a note with the ladder's move
-  params     a parameter missing, or not a number: ValueError naming it (the stand-in, and
-             model/read_model.py's ReadModel where that file exists); the command line exits 1
+  params     a parameter missing, or not a number: ValueError naming it (the stand-in and
+             model/read_model.py's ReadModel); the command line exits 1
   garbled    a model that returns nan: TrimError
   patterns   march: WBL opposite 19/19 slots and 19 leaking ones reached; checkerboard: both
              neighbour columns opposite a zero
@@ -122,15 +122,20 @@ def params():
         check("params", rc == 1 and key in out, "command line exit %d: %s" % (rc, out.strip()[-80:]))
     real = os.path.join(ROOT, "model", "read_model.py")
     if not os.path.exists(real):
-        print("params    --    model/read_model.py not here: ReadModel not tested")
+        check("params", False, "model/read_model.py not here: ReadModel not tested")
         return
     rm = trim.load_class("model/read_model.py:ReadModel")
-    for what, q in (("empty", {}), ("garbled", {"corner": "tt", "vdd_range": "abc"})):
+    top = {"corner": "tt", "sigma_mw_v": 0.02, "sigma_ms_v": 0.008, "sigma_mr_v": 0.055,
+           "offset_sigma_v": 0.005, "fclk_hz": 2e8}
+    for what, key, q in (("missing", "points", dict(top)),
+                         ("garbled", "sigma_mw_v", dict(top, sigma_mw_v="abc", points=[{}]))):
         try:
             rm(q)
-            check("params", False, "ReadModel took %s parameters" % what)
+            check("params", False, "ReadModel took %s %s" % (what, key))
         except ValueError as e:
-            check("params", len(str(e)) > 0, "ReadModel, %s parameters: ValueError: %s" % (what, e))
+            check("params", key in str(e), "ReadModel, %s %s: ValueError: %s" % (what, key, e))
+        rc, out = cli(q, "model/read_model.py:ReadModel")
+        check("params", rc == 1 and key in out, "command line on ReadModel exit %d" % rc)
 
 
 def garbled():
