@@ -31,11 +31,14 @@ pre-roll). Prints:
                                  every one of the 80 columns; project row read_errors, R13)
   write_errors, writes_checked   storage nodes of the rows written in the run against DIN
                                  (36 pixels, again every column; project row write_errors)
+  sequencer_mw    the routed sequencer at typical (flow/flow.py, power_step): the stock flow run
+                  afresh in this bench's run folder (seq_flow/), the routed netlist in the rtl
+                  bench's stimulus, a VCD of its 40 cycles from edge 160, read by OpenSTA with the
+                  extracted parasitics (R9: typical Liberty)
+  total_mw        transistor_mw + sequencer_mw (the specification's power row)
 The sequencer is rtl/seq.sv of this tree, compiled by iverilog into the run folder (review R14).
-The sequencer's routed estimate at typical (sequencer_mw) needs the OpenROAD flow, which is not
-built yet: this bench prints neither sequencer_mw nor total_mw (the limits row power.total_mw
-stays open until the flow exists).
-Exits 1 when ngspice fails, a measure is missing, or no data moved (no DOUT, RD or WBL toggles).
+Exits 1 when ngspice or the flow fails, a measure is missing, or no data moved (no DOUT, RD or
+WBL toggles).
 """
 import os
 import re
@@ -45,6 +48,8 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "flow"))
+import flow  # noqa: E402
 import ngrun  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -190,6 +195,13 @@ def main():
     rng = np.random.Generator(np.random.PCG64(SEED))
     new, old = stimulus(rng)
     text, wave = deck(new, old)
+    # the routed sequencer's power first: the flow in this run folder, nothing reused
+    try:
+        seq = flow.power_step(os.path.join(os.path.abspath(run_dir), "seq_flow"))
+    except flow.FlowError as e:
+        fail("sequencer flow: %s" % e)
+    if seq["gl_checked"] == 0 or seq["gl_failures"] > 0:
+        fail("the routed sequencer failed its line test (%d of %d)" % (seq["gl_failures"], seq["gl_checked"]))
     ngrun.compile_seq("power")
     path = os.path.join(run_dir, "power.sp")
     with open(path, "w") as f:
@@ -254,6 +266,8 @@ def main():
     print("ctl_mw = %.4f" % mw["ctl"])
     print("ref_mw = %.4f" % mw["ref"])
     print("transistor_mw = %.4f" % total)
+    print("sequencer_mw = %.4f" % seq["sequencer_mw"])
+    print("total_mw = %.4f" % (total + seq["sequencer_mw"]))
     print("ctl_lines_mw = %.4f" % mw["ctl_lines"])
     print("wd_bus_mw = %.4f" % mw["wd_bus"])
     print("clk_en_mw = %.4f" % mw["clk_en"])

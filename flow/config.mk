@@ -32,6 +32,3 @@ export MAX_REPAIR_ANTENNAS_ITER_DRT = 5
 export OR_SEED   = 7
 export NUM_CORES = 2
 
-# clock tree: about 110 sinks in a 60 um core, few levels (clock-to-out counts the tree)
-export CTS_CLUSTER_SIZE     = 40
-export CTS_CLUSTER_DIAMETER = 80

@@ -54,7 +54,7 @@ class FlowError(Exception):
 
 
 def results(run):
-    return os.path.join(run, "results", "sky130hd", "seq", "base")
+    return os.path.join(os.path.abspath(run), "results", "sky130hd", "seq", "base")
 
 
 def _env():
@@ -85,6 +85,7 @@ def orfs(run):
 
 def sta(run, mode, lib, rcx, tag, extra=None):
     """One openroad session of flow/sta.tcl on 6_final.odb; returns its output."""
+    run = os.path.abspath(run)
     env = _env()
     env.update(SEQ_ODB=os.path.join(results(run), "6_final.odb"), SEQ_LIB=LIB % lib, SEQ_RCX=RCX % rcx,
                SEQ_SDC=os.path.join(SRC, "constraint.sdc"), SEQ_SPEF=os.path.join(run, tag + ".spef"),
@@ -137,6 +138,7 @@ def timing(run):
 
 def route_drc(run):
     """The detailed router's violations: its report's entries, and its log's last count."""
+    run = os.path.abspath(run)
     rpt = os.path.join(run, "reports", "sky130hd", "seq", "base", "5_route_drc.rpt")
     log = os.path.join(run, "logs", "sky130hd", "seq", "base", "5_2_route.log")
     for p in (rpt, log):
@@ -225,6 +227,7 @@ def vcd(run):
     """The routed netlist (6_final.v) in Icarus inside the rtl bench (benches/rtl_tb.sv,
     rtl/macro_beh.sv): one full line checked, then the VCD of edges 160..200. Flops switch
     0.1 ns after their clock pin (UNIT_DELAY), gates in zero time, so the VCD holds no glitches."""
+    run = os.path.abspath(run)
     net = os.path.join(results(run), "6_final.v")
     vvp = os.path.join(run, "gl.vvp")
     src = [os.path.join(VLOG, "primitives.v"), os.path.join(VLOG, "sky130_fd_sc_hd.v"), net,

@@ -45,14 +45,8 @@ if { $mode == "timing" } {
   }
   set dbu [[[ord::get_db] getTech] getDbUnitsPerMicron]
   fig area_um2 [expr {$area / $dbu / $dbu}]
-  # antenna check on the routed nets
-  set ant [with_output_to_variable v { check_antennas }]
-  if { ![regexp {Found (\d+) net violations} $ant -> nets] || ![regexp {Found (\d+) pin violations} $ant -> pins] } {
-    puts "antenna check unparsed"
-  } else {
-    puts "antenna_nets = $nets"
-    puts "antenna_pins = $pins"
-  }
+  # antenna check on the routed nets (its counts go to the log: ANT-0001, ANT-0002)
+  check_antennas
 } elseif { $mode == "tcq" } {
   # clock-to-out from the CLK port, propagated tree, each output into its
   # SDC load, without the derates (the corner's Liberty as it is)
@@ -69,6 +63,6 @@ if { $mode == "timing" } {
   }
 } elseif { $mode == "power" } {
   read_vcd -scope $::env(SEQ_SCOPE) $::env(SEQ_VCD)
-  set rep [with_output_to_variable v { report_power }]
-  puts $rep
+  report_activity_annotation
+  report_power -digits 6
 }
