@@ -1,4 +1,4 @@
-# 95: the read model's one at fs, 300 mV off the transistors
+# 96: the read model's one at fs, 300 mV off the transistors
 
 The model bench (`benches/model.py`) met the model_margin row at every corner from its first
 runs: the smaller side is the zero's at all five (margin bench code 16), and the model's zero
