@@ -46,6 +46,8 @@ macro: layout
 test: layout
 	$(PY) tables/devices.py
 	$(PY) tests/macro_post_test.py
+	$(PY) tests/test_model.py
+	$(PY) tests/test_trim.py
 	rc=0; signoff run -j 1 signoff/column.toml > build/column_run.log 2>&1 & col=$$!; \
 	signoff run -j $(JOBS) $(CONFIG) || rc=1; \
 	wait $$col || rc=1; cat build/column_run.log; exit $$rc

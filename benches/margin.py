@@ -2,10 +2,14 @@
 """margin bench (command): read margin either side of VREF after one line of hold, after trim.
 
 architecture.md, bench "margin", with review findings R4, R5, R8, R10, R11 and R12:
-  1. The code (benches/trim_pick.py): at the test condition (this corner's process at 1.80 V and
-     25 C), the centre of the window of codes whose VREF lies between the RBL of a stored one and
-     of a stored zero after one line of hold (152 cycles) with WBL opposite; these two reads leave
-     out the load columns (note 43).
+  1. The code (benches/trim_model_pick.py, review R15, R23, R26): the production trim procedure
+     (model/trim.py) on the read model measured at this corner's process (model/params.py GRID,
+     written to model_params.json): the worst-of-1,600 cell's window over the supply and
+     temperature range at one line and at 4 us of hold, less 3 offset sigmas and the VREF error,
+     and the ladder code nearest its centre; its report's figures are printed as trim_*. Beside it
+     the die's own reads of a one and a zero at the test condition (1.80 V, 25 C, one line of
+     hold, WBL opposite, no load columns, note 43) against the model's (test_one_err_mv,
+     test_zero_err_mv).
   2. At the corner's own supply and temperature, at that code, the same two reads of
      benches/retention.sp through the follower, with the other 79 columns' read paths on VREF,
      SAE and PRE_N as one load copy a half (review R24), every line driven through the IP's own
@@ -30,7 +34,12 @@ import re
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "model"))
+import json  # noqa: E402
 import ngrun  # noqa: E402
+import params  # noqa: E402
+import read_model  # noqa: E402
+import trim_model_pick  # noqa: E402
 import trim_pick  # noqa: E402
 
 ROOT = ngrun.ROOT
@@ -134,8 +143,16 @@ def charges(v, suffix):
 
 
 def main():
-    # 1. the code, at the test condition
-    code, lo, hi, test_one, _ = trim_pick.pick(read, same_die, fail)
+    # 1. the code: the production procedure (model/trim.py) on the read model measured at this
+    #    corner's process (model/params.py GRID), the die's reads at the test condition beside it
+    p = params.measure(list(params.GRID), trim_pick.MID, os.environ.get("SIGNOFF_CORNER", ""))
+    with open(os.path.join(ngrun.run_dir(), "model_params.json"), "w") as f:
+        json.dump(p, f)
+    try:
+        model = read_model.ReadModel(p)
+    except ValueError as e:
+        fail("read model refused its measured parameters: %s" % e)
+    code, lo, hi, test_one, _ = trim_model_pick.pick(read, same_die, fail, model)
     # 2. the reads at the corner, at that code
     one = read(1, code, tag="corner")
     zero = read(0, code, tag="corner")

@@ -7,11 +7,11 @@ window at the test condition.
   pick(read, same_die, fail, model) reads a stored one and zero at the test condition as
   trim_pick does (the tester's view of the die, kept for the benches' same-die checks), prints
   the model's RBL at the test condition against those reads (test_one_err_mv, test_zero_err_mv:
-  how well the model stands for this die's process), runs the procedure on MODEL and returns
+  how well the model stands for this die's process), runs the procedure on MODEL, prints its
+  report (model/trim.py, figures named trim_*) and returns
   (code, window_lo, window_hi, one, zero), the window being the worst cell's integer codes.
   code(model) is the procedure's code alone.
-Not yet called by any bench: benches/margin.py, weak_cell.py and neighbour.py still call
-trim_pick.pick.
+Called by benches/margin.py; weak_cell.py, neighbour.py and model.py still call trim_pick.pick.
 """
 import os
 import sys
@@ -42,9 +42,8 @@ def pick(read, same_die, fail, model):
         fail("trim procedure: %s" % e)
     print("test_one_err_mv = %.1f" % (1e3 * (m1 - one["rbl_v"])))
     print("test_zero_err_mv = %.1f" % (1e3 * (m0 - zero["rbl_v"])))
-    for k in ("lo_code", "hi_code", "centre"):
-        print("trim_%s = %.2f" % (k, p[k]))
-    for n in p["notes"]:
-        print("trim note: %s" % n)
+    # the procedure's printout, its figures named trim_*
+    for line in trim.report(p).splitlines():
+        print(line if line.startswith("#") else "trim_" + line)
     lo, hi = p["window_codes"]
     return p["code"], lo, hi, one, zero
