@@ -133,12 +133,12 @@ class _Point:
             if np.any(np.abs(arr) > bound):
                 raise ValueError("parameter %s%s: a current beyond %g A" % (w, k, bound))
             setattr(self, k, arr)
+        self._log_stack = np.log(np.maximum(self.stack_a, 1e-30))
 
     # device tables, interpolated: log of the current along gate voltages, linear along drain
     def i_stack(self, v_sn, v_rwl):
         """Read stack current (A) into RBL on the RBL grid, at SN and RWL (MS's and MR's gates)."""
-        la = np.log(np.maximum(self.stack_a, 1e-30))
-        a = _interp_axis(la, self.stack_rwl_v, v_rwl)
+        a = _interp_axis(self._log_stack, self.stack_rwl_v, v_rwl)
         a = _interp_axis(a, self.stack_sn_v, v_sn)
         return np.exp(a)
 
@@ -209,6 +209,7 @@ class ReadModel:
             self._basis_check()
         self.offset_sigma_v = self._offset_sigma_v
         self.vref_err_v = max(max(abs(p.vref_kick0_v), abs(p.vref_kick1_v)) for p in self._pts)
+        self._memo = {}   # (point, bit, hold_s, z, mw_dir): RBL / VDD at that point
 
     # ---- interpolation over the measured points ----
     def _norm(self, vdd, temp):
@@ -227,7 +228,11 @@ class ReadModel:
 
     def _blend(self, f, vdd, temp):
         """f(point) evaluated at every measured point, interpolated to (vdd, temp)."""
-        vals = np.array([f(p) for p in self._pts], dtype=float)
+        return self._blend_vals([f(p) for p in self._pts], vdd, temp)
+
+    def _blend_vals(self, vals, vdd, temp):
+        """One value a measured point, interpolated to (vdd, temp)."""
+        vals = np.array(vals, dtype=float)
         if len(self._pts) == 1:
             return float(vals[0])
         return float(self._basis(*self._norm(vdd, temp)) @ (self._ainv @ vals))
@@ -272,9 +277,18 @@ class ReadModel:
         pick = min if z >= 0 else max
         if bit:   # a one fails low: the worse MW direction is the one leaving RBL higher
             pick = max if z >= 0 else min
-        vals = [self._blend(lambda p: self._rbl_point(p, bit, hold_s, z, d) / p.vdd, vdd, temp) * vdd
-                for d in dirs]
+        vals = [self._blend_vals([self._rbl_ratio(i, bit, hold_s, z, d) for i in range(len(self._pts))],
+                                 vdd, temp) * vdd for d in dirs]
         return pick(vals)
+
+    def _rbl_ratio(self, i, bit, hold_s, z, mw_dir):
+        """RBL / VDD at measured point I: it does not depend on the supply and temperature asked
+        for, so each is worked out once."""
+        key = (i, bit, hold_s, z, mw_dir)
+        if key not in self._memo:
+            p = self._pts[i]
+            self._memo[key] = self._rbl_point(p, bit, hold_s, z, mw_dir) / p.vdd
+        return self._memo[key]
 
     def rbl_one(self, vdd, temp, hold_s, sigma=0.0):
         """RBL (V) at SAE's start reading a one, equations (1) to (5)."""
