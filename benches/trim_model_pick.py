@@ -5,7 +5,8 @@ A replacement for benches/trim_pick.pick (review R26): same call and return, the
 model/trim.py on a ReadModel of this corner's process in place of the centre of the nominal
 window at the test condition.
   pick(read, same_die, fail, model) reads a stored one and zero at the test condition as
-  trim_pick does (the tester's view of the die, kept for the benches' same-die checks), prints
+  trim_pick does, without its VREF table, which the procedure takes from the model (the tester's
+  view of the die, kept for the benches' same-die checks), prints
   the model's RBL at the test condition against those reads (test_one_err_mv, test_zero_err_mv:
   how well the model stands for this die's process), runs the procedure on MODEL, prints its
   report (model/trim.py, figures named trim_*) and returns
@@ -30,7 +31,7 @@ def code(model):
 
 def pick(read, same_die, fail, model):
     """trim_pick.pick's call and return, the code from the procedure on MODEL."""
-    one = read(1, trim_pick.MID, trim_pick.TEST_VDD, trim_pick.TEST_TEMP, "test", table=True, light=True)
+    one = read(1, trim_pick.MID, trim_pick.TEST_VDD, trim_pick.TEST_TEMP, "test", light=True)
     zero = read(0, trim_pick.MID, trim_pick.TEST_VDD, trim_pick.TEST_TEMP, "test", light=True)
     same_die(one, zero, "test condition")
     hold = trim.LINE_CYCLES * trim.TCLK

@@ -5,7 +5,7 @@ poplar-line model: the read's edges on RBL and VREF, with no read current
 * through the IP's own drivers as there, the other half's read 4 cycles before this one. Every
 * storage node of the column starts at 0 V, so its cells draw no read current; the load copies'
 * cells hold the bit (SN at sn_load), as the margin bench's load columns do.
-* Operating points first: VREF and its tap at all 32 codes (vref_dcN, tap_dcN), then the code.
+* An operating point first: VREF at the code (vref_dcN; model/vref.sp gives all 32 codes).
 * At SAE's start (its 5 % crossing, less 20 ps, as benches/retention.sp) prints rbl_step_v (RBL less
 * VDD), vref_v and
 * t_read_s (from RWL0's 50 % rise).

@@ -1,22 +1,24 @@
 #!/usr/bin/env python3
 """Read model parameters: the block simulations that measure them at one process corner.
 
-Each point (supply, temperature) runs three small decks, one ngspice each (benches/ngrun.py), on
+Each point (supply, temperature) runs these decks, one ngspice each (benches/ngrun.py), on
 $SIGNOFF_HEADER (the corner's process; supply and temperature replaced) and $SIGNOFF_NETLIST:
   model/cell.sp     gc3t alone (its schematic, SN as a port): the read stack's and the write
-                    device's current tables, SN's capacitance, the write level, the coupling of
-                    WBL's turn and of RWL's rise onto SN, at MW gate shifts 0 and +-dvw
+                    device's current tables
+  model/cell_write.sp  gc3t cells: SN's capacitance, the write level, the coupling of WBL's turn
+                    and of RWL's rise onto SN, at MW gate shifts 0 and +-dvw
   model/rbl_cap.sp  the column (the drawn one's extraction where the netlist holds it): RBL's
                     capacitance against its voltage, from a constant-current discharge
   model/edges.sp    the column in the margin bench's read surroundings (reference and follower,
                     the 79 other read paths as load copies, the drives), no write and no hold,
                     every storage node at 0 V and the load cells holding the bit: RBL's step from
                     the read's own edges and VREF's step from the other half's sense at SAE's
-                    start, the time from RWL's rise to SAE's start, and VREF and its tap at all
-                    32 codes (operating points)
+                    start, the time from RWL's rise to SAE's start
+  model/vref.sp     the sense reference alone: VREF and its tap at all 32 codes (operating points;
+                    the read's other loads on VREF are MOS gates, which draw no DC current)
   model/col_write.sp  the column with its wordlines through wl_driver: SN of a one and a zero
                     after the write, after WBL's turn, and against RBL once RWL has risen (the
-                    extraction's coupling onto SN; cell.sp gives their change with MW's shift)
+                    extraction's coupling onto SN; cell_write.sp gives their change with MW's shift)
 The mismatch sigmas (kit formula, cells/gc3t.spice's sizes; benches/weak_cell.py) and the sense
 offset sigma (kit formula on cells/strongarm.spice's pairs) need no simulation.
 Nothing is cached: every call simulates.
@@ -121,10 +123,9 @@ def _deck(name):
 
 
 def cell_point(vdd, temp, sig, tag):
-    """model/cell.sp at one supply and temperature: tables and scalars of one gc3t."""
+    """model/cell.sp (tables) and model/cell_write.sp (scalars) at one supply and temperature:
+    one gc3t."""
     title, body = _deck("cell.sp")
-    dvw = DVW_Z * sig["MW"]
-    body = _set(body, "dvw", "%.5f" % dvw, "model/cell.sp")
     levels = list(RWL_LOW) + [vdd - d for d in RWL_HIGH_DROP]
     sweeps = []
     for k, r in enumerate(levels):
@@ -136,13 +137,17 @@ def cell_point(vdd, temp, sig, tag):
     deck = title + "\n" + ngrun.header(vdd, temp) + _subckt_with_sn() + body + "\n"
     d = ngrun.run_dir()
     pre = "cell_%s_" % tag
-    deck = deck.replace("wrdata ", "wrdata %s" % pre)
-    v = ngrun.run("model", deck, "cell_%s" % tag)
+    ngrun.run("model", deck.replace("wrdata ", "wrdata %s" % pre), "cell_%s" % tag)
+    title, body = _deck("cell_write.sp")
+    dvw = DVW_Z * sig["MW"]
+    body = _set(body, "dvw", "%.5f" % dvw, "model/cell_write.sp")
+    deck = title + "\n" + ngrun.header(vdd, temp) + _subckt_with_sn() + body + "\n"
+    v = ngrun.run("model", deck.replace("wrdata ", "wrdata %s" % pre), "cellw_%s" % tag)
     for k in ("write1_v", "write1_m_v", "write1_p_v", "write0_v", "write0_m_v", "write0_p_v",
               "turn1_v", "turn1_m_v", "turn1_p_v", "turn0_v", "turn0_m_v", "turn0_p_v",
               "read1_v", "read0_v", "read1_rbl0_v", "read0_rbl0_v"):
         if k not in v:
-            fail("model/cell.sp (%s): no %s printed" % (tag, k))
+            fail("model/cell_write.sp (%s): no %s printed" % (tag, k))
     rbl = _grid(0.0, vdd, 0.1)
     sn = _grid(0.0, vdd, 0.05)
     wwl = _grid(-0.25, 0.25, 0.05)
@@ -155,7 +160,7 @@ def cell_point(vdd, temp, sig, tag):
     # SN's capacitance over the ramp (SN from 5 % to 95 % of VDD), on the SN grid
     pts = sorted((r[0], r[1]) for r in cs if 0.05 * vdd < r[0] < 0.95 * vdd)
     if len(pts) < 20:
-        fail("model/cell.sp (%s): SN ramp has %d points" % (tag, len(pts)))
+        fail("model/cell_write.sp (%s): SN ramp has %d points" % (tag, len(pts)))
     csn = []
     for s in sn:
         near = [c for (x, c) in pts if abs(x - s) < 0.05]
@@ -209,9 +214,33 @@ def rbl_cap_point(vdd, temp, tag):
     return {"crbl_v": grid, "crbl_f": cap}
 
 
+def _code_bits(vdd, c):
+    return ["alter Vt%d dc = %g" % (i, vdd * ((c >> i) & 1)) for i in range(5)]
+
+
+def vref_point(vdd, temp, tag):
+    """model/vref.sp: VREF and its tap at all 32 codes (operating points of the reference alone)."""
+    title, body = _deck("vref.sp")
+    dc = []
+    for c in range(32):
+        dc += _code_bits(vdd, c) + ["op", 'echo "vref_dc%d = $&v(VREF)"' % c, 'echo "tap_dc%d = $&v(xref.tap)"' % c]
+    if "DC_LINES" not in body:
+        fail("model/vref.sp: no DC_LINES line")
+    body = body.replace("DC_LINES", "\n".join(dc))
+    deck = title + "\n" + ngrun.header(vdd, temp) + ngrun.fixtures(("ref_ladder", "ref_ota")) + \
+        ngrun.inline(body) + "\n"
+    v = ngrun.run("model", deck, "vref_%s" % tag)
+    for c in range(32):
+        for k in ("vref_dc%d" % c, "tap_dc%d" % c):
+            if k not in v:
+                fail("model/vref.sp (%s): no %s printed" % (tag, k))
+    return {"vref_dc_v": [v["vref_dc%d" % c] for c in range(32)], "tap_v": [v["tap_dc%d" % c] for c in range(32)]}
+
+
 def edges_point(vdd, temp, code, sn_load, tag):
     """model/edges.sp at the code, both bits: RBL's and VREF's steps at SAE's start with no read
-    current, the time from RWL's rise to SAE's start, VREF and its tap at all codes."""
+    current, the time from RWL's rise to SAE's start; VREF's step against the operating point of
+    the same circuit at the code."""
     out = {}
     for bit in (0, 1):
         title, body = _deck("edges.sp")
@@ -219,28 +248,13 @@ def edges_point(vdd, temp, code, sn_load, tag):
         body = _set(body, "bit", "%d" % bit, "model/edges.sp")
         body = _set(body, "sn_load", "%.4f" % (sn_load if bit else 0.0), "model/edges.sp")
         body = body.replace("SN_ICS", _sn_ics())
-        bits = lambda c: ["alter Vt%d dc = %g" % (i, vdd * ((c >> i) & 1)) for i in range(5)]
-        dc = []
-        if bit == 0:
-            for c in range(32):
-                dc += bits(c) + ["op", 'echo "vref_dc%d = $&v(VREF)"' % c, 'echo "tap_dc%d = $&v(xref.tap)"' % c]
-            dc += bits(code)
-        else:
-            dc += ["op", 'echo "vref_dc%d = $&v(VREF)"' % code]
-        body = body.replace("DC_LINES", "\n".join(dc))
+        body = body.replace("DC_LINES", "\n".join(["op", 'echo "vref_dc%d = $&v(VREF)"' % code]))
         deck = title + "\n" + ngrun.header(vdd, temp) + ngrun.fixtures(("ref_ladder", "ref_ota", "ctl_buf",
                "wl_driver", "gc3t", "rbl_precharge", "strongarm")) + ngrun.inline(body) + "\n"
         v = ngrun.run("model", deck, "edges%d_%s" % (bit, tag))
         for k in ("rbl_step_v", "vref_v", "t_read_s", "vref_dc%d" % code):
             if k not in v:
                 fail("model/edges.sp (bit %d, %s): no %s printed" % (bit, tag, k))
-        if bit == 0:
-            for c in range(32):
-                for k in ("vref_dc%d" % c, "tap_dc%d" % c):
-                    if k not in v:
-                        fail("model/edges.sp (%s): no %s printed" % (tag, k))
-            out["vref_dc_v"] = [v["vref_dc%d" % c] for c in range(32)]
-            out["tap_v"] = [v["tap_dc%d" % c] for c in range(32)]
         out["rbl_step%d_v" % bit] = v["rbl_step_v"]
         out["vref_kick%d_v" % bit] = v["vref_v"] - v["vref_dc%d" % code]
         out["t_read%d_s" % bit] = v["t_read_s"]
@@ -300,6 +314,7 @@ def point(vdd, temp, code, tag):
     p.update(rbl_cap_point(vdd, temp, tag))
     # the load copies' cells hold a one at its level after the write and WBL's turn
     p.update(edges_point(vdd, temp, code, p["turn1_v"][1], tag))
+    p.update(vref_point(vdd, temp, tag))
     return p
 
 
