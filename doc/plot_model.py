@@ -1,10 +1,11 @@
 #!/usr/bin/env python3
 """Plots of the read model: BER shmoo, margin against corner, VREF against code.
 
-Usage: plot_model.py OUTDIR PARAMS [PARAMS ...] [--model FILE:CLASS] [--run TEXT]
+Usage: plot_model.py OUTDIR PARAMS [PARAMS ...] [--model FILE:CLASS] --run TEXT [--shmoo C,C]
 PARAMS are the model's parameter files, one a corner (JSON or TOML, as model/trim.py reads);
 --run names the run that measured them and goes into every title. Writes into OUTDIR:
-  model_shmoo_CORNER.png  log10 BER against trim code and hold time, the worst over the supply
+  model_shmoo_CORNER.png  (the corners of --shmoo, default all)
+                          log10 BER against trim code and hold time, the worst over the supply
                           and temperature grid of model/trim.py, nominal cell; the procedure's
                           code and window marked
   model_margin.png        both margins of the worst-of-1,600 cell at the procedure's code of
@@ -30,7 +31,7 @@ import trim  # noqa: E402
 CORNER_VT = {"tt": (1.80, 25.0), "ss": (1.62, -20.0), "ff": (1.98, 85.0), "fs": (1.62, -20.0),
              "sf": (1.62, 85.0)}
 HOLDS_US = (0.25, 0.5, 0.76, 1.0, 1.5, 2.0, 3.0, 4.0, 6.0, 8.0)
-DPI = 80
+DPI = 100
 
 
 def shmoo(m, p, run, path):
@@ -51,10 +52,12 @@ def shmoo(m, p, run, path):
     ax.set_ylabel("hold (us)")
     ax.axvline(p["code"], color="w", lw=1)
     for e in (p["lo_code"], p["hi_code"]):
-        ax.axvline(e, color="w", lw=0.8, ls="--")
+        if -0.5 <= e <= trim.N_CODES - 0.5:
+            ax.axvline(e, color="w", lw=0.8, ls="--")
+    ax.set_xlim(-0.5, trim.N_CODES - 0.5)
     fig.colorbar(im, ax=ax, label="log10 BER (worst of the grid)")
-    ax.set_title("%s: BER shmoo, %s; code %d, worst-cell window dashed\n%s" % (m.corner, "nominal cell", p["code"], run),
-                 fontsize=8)
+    ax.set_title("%s: BER shmoo, nominal cell; code %d; worst-cell window codes %.1f..%.1f (dashed where "
+                 "in the ladder)\n%s" % (m.corner, p["code"], p["lo_code"], p["hi_code"], run), fontsize=7)
     fig.tight_layout()
     fig.savefig(path, dpi=DPI)
     plt.close(fig)
@@ -79,7 +82,7 @@ def margins(models, picks, run, path):
     ax.set_xticklabels(names)
     ax.set_ylabel("margin (mV), worst of 1,600, one line")
     ax.legend(fontsize=7)
-    ax.set_title("margin against corner at the procedure's code\n%s" % run, fontsize=8)
+    ax.set_title("margin against corner at the procedure's code\n%s" % run, fontsize=7)
     fig.tight_layout()
     fig.savefig(path, dpi=DPI)
     plt.close(fig)
@@ -94,7 +97,7 @@ def vref(models, run, path):
     ax.set_xlabel("trim code")
     ax.set_ylabel("VREF (V), 25 C")
     ax.legend(fontsize=6, ncol=3)
-    ax.set_title("VREF against code\n%s" % run, fontsize=8)
+    ax.set_title("VREF against code\n%s" % run, fontsize=7)
     fig.tight_layout()
     fig.savefig(path, dpi=DPI)
     plt.close(fig)
@@ -106,12 +109,15 @@ def main(argv=None):
     ap.add_argument("params", nargs="+")
     ap.add_argument("--model", default="model/read_model.py:ReadModel")
     ap.add_argument("--run", required=True, help="the run that measured the parameters")
+    ap.add_argument("--shmoo", default="", help="corners to draw a shmoo of, commas between (default all)")
     a = ap.parse_args(argv)
     cls = trim.load_class(a.model)
     models = [cls(trim.load_params(f)) for f in a.params]
     picks = [trim.pick_code(m) for m in models]
     os.makedirs(a.outdir, exist_ok=True)
     for m, p in zip(models, picks):
+        if a.shmoo and m.corner not in a.shmoo.split(","):
+            continue
         shmoo(m, p, a.run, os.path.join(a.outdir, "model_shmoo_%s.png" % m.corner))
     margins(models, picks, a.run, os.path.join(a.outdir, "model_margin.png"))
     vref(models, a.run, os.path.join(a.outdir, "model_vref.png"))
