@@ -17,6 +17,7 @@ import argparse
 import math
 import os
 import sys
+import textwrap
 
 import matplotlib
 
@@ -32,6 +33,10 @@ CORNER_VT = {"tt": (1.80, 25.0), "ss": (1.62, -20.0), "ff": (1.98, 85.0), "fs": 
              "sf": (1.62, 85.0)}
 HOLDS_US = (0.25, 0.5, 0.76, 1.0, 1.5, 2.0, 3.0, 4.0, 6.0, 8.0)
 DPI = 100
+
+
+def wrap(run):
+    return textwrap.fill(run, 100)
 
 
 def shmoo(m, p, run, path):
@@ -57,7 +62,7 @@ def shmoo(m, p, run, path):
     ax.set_xlim(-0.5, trim.N_CODES - 0.5)
     fig.colorbar(im, ax=ax, label="log10 BER (worst of the grid)")
     ax.set_title("%s: BER shmoo, nominal cell; code %d; worst-cell window codes %.1f..%.1f (dashed where "
-                 "in the ladder)\n%s" % (m.corner, p["code"], p["lo_code"], p["hi_code"], run), fontsize=7)
+                 "in the ladder)\n%s" % (m.corner, p["code"], p["lo_code"], p["hi_code"], wrap(run)), fontsize=7)
     fig.tight_layout()
     fig.savefig(path, dpi=DPI)
     plt.close(fig)
@@ -82,7 +87,7 @@ def margins(models, picks, run, path):
     ax.set_xticklabels(names)
     ax.set_ylabel("margin (mV), worst of 1,600, one line")
     ax.legend(fontsize=7)
-    ax.set_title("margin against corner at the procedure's code\n%s" % run, fontsize=7)
+    ax.set_title("margin against corner at the procedure's code\n%s" % wrap(run), fontsize=7)
     fig.tight_layout()
     fig.savefig(path, dpi=DPI)
     plt.close(fig)
@@ -97,7 +102,7 @@ def vref(models, run, path):
     ax.set_xlabel("trim code")
     ax.set_ylabel("VREF (V), 25 C")
     ax.legend(fontsize=6, ncol=3)
-    ax.set_title("VREF against code\n%s" % run, fontsize=7)
+    ax.set_title("VREF against code\n%s" % wrap(run), fontsize=7)
     fig.tight_layout()
     fig.savefig(path, dpi=DPI)
     plt.close(fig)
@@ -115,13 +120,15 @@ def main(argv=None):
     models = [cls(trim.load_params(f)) for f in a.params]
     picks = [trim.pick_code(m) for m in models]
     os.makedirs(a.outdir, exist_ok=True)
+    drawn = 0
     for m, p in zip(models, picks):
         if a.shmoo and m.corner not in a.shmoo.split(","):
             continue
         shmoo(m, p, a.run, os.path.join(a.outdir, "model_shmoo_%s.png" % m.corner))
+        drawn += 1
     margins(models, picks, a.run, os.path.join(a.outdir, "model_margin.png"))
     vref(models, a.run, os.path.join(a.outdir, "model_vref.png"))
-    print("wrote %d shmoo plots, model_margin.png, model_vref.png in %s" % (len(models), a.outdir))
+    print("wrote %d shmoo plots, model_margin.png, model_vref.png in %s" % (drawn, a.outdir))
 
 
 if __name__ == "__main__":
