@@ -38,7 +38,7 @@ END = "<!-- end of ci cost -->"
 PARTS = [
     ("macro, five corners at 200 MHz", 5 * 25, ("macro",)),
     ("power (tt)", 15, ("power",)),
-    ("column benches and the column configuration", 30, ("margin", "retention", "weak_cell", "neighbour")),
+    ("column benches and the column configuration", 30, ("margin", "retention", "weak_cell", "neighbour", "trim_edge")),
     ("short benches", 10, ("offset", "sense", "ref_ac", "wbl_latch", "wl_driver", "startup", "rtl", "cell",
                            "load_eq", "load_eq_col")),
     ("faults, model, flow, layout checks", 20, ("model", "flow")),
