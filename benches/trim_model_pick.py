@@ -12,7 +12,7 @@ window at the test condition.
   report (model/trim.py, figures named trim_*) and returns
   (code, window_lo, window_hi, one, zero), the window being the worst cell's integer codes.
   code(model) is the procedure's code alone.
-Called by benches/margin.py; weak_cell.py, neighbour.py and model.py still call trim_pick.pick.
+Called by benches/margin.py and weak_cell.py; neighbour.py and model.py still call trim_pick.pick.
 """
 import os
 import sys
