@@ -14,6 +14,9 @@ Cases (each prints ok or MISS; a miss is listed and fails the run, as does a cra
   garbled    a model that returns nan: TrimError
   patterns   march: WBL opposite 19/19 slots and 19 leaking ones reached; checkerboard: both
              neighbour columns opposite a zero
+  edge_net   benches/trim_edge.py's shifted row 0 on tests/cases/column_row0.spice: a source in
+             series with the gate of MW, MS and MR of row 0 only, each raising the threshold by
+             its shift; without row 0's MR the bench stops
 """
 import io
 import json
@@ -156,6 +159,30 @@ def patterns():
     check("patterns", c["nbr_opp0_max"] == 2 and c["leakers0_max"] < 19, "checkerboard: %s" % c)
 
 
+def edge_net():
+    sys.path.insert(0, os.path.join(ROOT, "benches"))
+    import trim_edge
+    with open(os.path.join(ROOT, "tests", "cases", "column_row0.spice")) as f:
+        text = f.read()
+    out = trim_edge.weak_netlist(text, 0.066, 0.025, 0.179)
+    lines = out.splitlines()
+    want = {"Vmw_shift WWL0 xwk_gw 0.06600", "X99 xc0_sn xwk_gw WBL VSS",
+            "Vms_shift xc0_sn xwk_gs 0.02500", "X16 xc0_x xwk_gs VSS VSS",
+            "Vmr_shift RWL0 xwk_gr 0.17900", "X97 RBL xwk_gr xc0_x VSS"}
+    got = {w for w in want if any(l.startswith(w) for l in lines)}
+    same = [l for l in text.splitlines() if l.startswith(("X17", "X98", "X100", "Cw74"))]
+    check("edge_net", got == want and all(l in lines for l in same) and len(lines) == len(text.splitlines()) + 3,
+          "row 0 shifted, row 1 untouched (%d of %d expected lines)" % (len(got), len(want)))
+    broken = "\n".join(l for l in text.splitlines() if not l.startswith("X97"))
+    out = io.StringIO()
+    try:
+        with redirect_stdout(out):
+            trim_edge.weak_netlist(broken, 0.066, 0.025, 0.179)
+        check("edge_net", False, "no stop without row 0's MR")
+    except SystemExit as e:
+        check("edge_net", e.code == 1 and "not all found" in out.getvalue(), "stops: %s" % out.getvalue().strip())
+
+
 def main():
     flat_case("known", 6.0, 20.0, 13)
     flat_case("top", 18.3, 29.6, 24)
@@ -166,6 +193,7 @@ def main():
     params()
     garbled()
     patterns()
+    edge_net()
     if MISSES:
         print("test_trim: %d listed misses: %s" % (len(MISSES), ", ".join(MISSES)))
         return 1
