@@ -19,7 +19,14 @@ stack currents (within 8e-6 of each value over 1 nA) and VREF's table (within 40
 circuit's operating-point tolerance). The procedure's figures: code equal (0 at tt, 29 at fs),
 window edges within 0.006 code, 0.2 mV. The margin bench's figures equal to the printed digit.
 
-After: margin bench 165 CPU-s at tt, 151 at fs (the same pair of runs, the machine quieter); ss
+A step ceiling of 100 ps in place of 50 in model/edges.sp's transient (a commit of its own) takes
+params.measure at GRID from 125 to 89 ngspice CPU-s (tt and fs alike) and moves the parameters
+it measures: rbl_step by up to 0.30 mV, the VREF kick by up to 0.66 mV, t_read by up to 1.8 ps;
+the procedure's code stays (0 at tt, 29 at fs), its edges move by up to 0.033 code (0.4 mV), the
+model bench's margin_error_mv at fs reads 1.09 against 1.06 mV, and the margin bench at fs prints
+the same figures in 134.5 CPU-s.
+
+After the first three changes: margin bench 165 CPU-s at tt, 151 at fs (the same pair of runs, the machine quieter); ss
 133, ff 126, sf 143.
 What stays is the column decks: edges.sp's two transients per point (about 74 CPU-s of the 125
 that params.measure takes at GRID), col_write.sp (17) and rbl_cap.sp (16). Not cut: the edges
