@@ -24,7 +24,9 @@ params.measure at GRID from 125 to 89 ngspice CPU-s (tt and fs alike) and moves 
 it measures: rbl_step by up to 0.30 mV, the VREF kick by up to 0.66 mV, t_read by up to 1.8 ps;
 the procedure's code stays (0 at tt, 29 at fs), its edges move by up to 0.033 code (0.4 mV), the
 model bench's margin_error_mv at fs reads 1.09 against 1.06 mV, and the margin bench at fs prints
-the same figures in 134.5 CPU-s.
+the same figures in 134.5 CPU-s. The saving moves with the machine: in signoff sim weak_cell at
+fs the edges decks took 31.6 against 43.3 s (from their files' times), the whole bench 121.4
+against 127.5 CPU-s.
 
 After the first three changes: margin bench 165 CPU-s at tt, 151 at fs (the same pair of runs, the machine quieter); ss
 133, ff 126, sf 143.
