@@ -5,7 +5,7 @@ poplar-line model: the read's edges on RBL and VREF, with no read current
 * through the IP's own drivers as there, the other half's read 4 cycles before this one. Every
 * storage node of the column starts at 0 V, so its cells draw no read current; the load copies'
 * cells hold the bit (SN at sn_load), as the margin bench's load columns do.
-* Operating points first: VREF and its tap at all 32 codes (vref_dcN, tap_dcN), then the code.
+* An operating point first: VREF at the code (vref_dcN; model/vref.sp gives all 32 codes).
 * At SAE's start (its 5 % crossing, less 20 ps, as benches/retention.sp) prints rbl_step_v (RBL less
 * VDD), vref_v and
 * t_read_s (from RWL0's 50 % rise).
@@ -79,7 +79,8 @@ set num_threads=1
 DC_LINES
 save v(RBL) v(VREF_E) v(SAE_E) v(RWL0)
 let tstop = tr + tp + tq + 1n
-tran 20p $&tstop 0 50p
+* step ceiling 100 ps (note 97: the parameters within 0.7 mV of 50 ps)
+tran 20p $&tstop 0 100p
 let v05 = 0.05*vdd_v
 let v50 = 0.5*vdd_v
 let tlo = tr + 0.5*tp
