@@ -79,7 +79,7 @@ set num_threads=1
 DC_LINES
 save v(RBL) v(VREF_E) v(SAE_E) v(RWL0)
 let tstop = tr + tp + tq + 1n
-* step ceiling 100 ps (note 97: the parameters within 0.7 mV of 50 ps)
+* step ceiling 100 ps (note 99: the parameters within 0.7 mV of 50 ps)
 tran 20p $&tstop 0 100p
 let v05 = 0.05*vdd_v
 let v50 = 0.5*vdd_v

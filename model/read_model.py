@@ -207,7 +207,6 @@ class ReadModel:
                              "temperature extremes and a centre" % len(self._pts))
         if len(self._pts) == 5:
             self._basis_check()
-        self._memo = {}
         self.offset_sigma_v = self._offset_sigma_v
         self.vref_err_v = max(max(abs(p.vref_kick0_v), abs(p.vref_kick1_v)) for p in self._pts)
         self._memo = {}   # (point, bit, hold_s, z, mw_dir): RBL / VDD at that point
@@ -256,15 +255,7 @@ class ReadModel:
         return _settle(v0, hold_s, p.mw_sn_v, rate, -1 if bit else 1)
 
     def _rbl_point(self, p, bit, hold_s, z, mw_dir):
-        """(4), (5): RBL at SAE's start (V) at one measured point; a point's figure does not
-        depend on the supply and temperature asked for (_blend mixes the points), so each is
-        computed once."""
-        key = (id(p), bit, float(hold_s), float(z), float(mw_dir))
-        if key not in self._memo:
-            self._memo[key] = self._rbl_point_new(p, bit, hold_s, z, mw_dir)
-        return self._memo[key]
-
-    def _rbl_point_new(self, p, bit, hold_s, z, mw_dir):
+        """(4), (5): RBL at SAE's start (V) at one measured point."""
         dw, ds, dr = self._shifts(bit, z, mw_dir)
         sn = self._sn_hold(p, bit, hold_s, dw)
         lift = p.lift1_tab_v if bit else p.lift0_tab_v

@@ -1,4 +1,4 @@
-# 98: the worst cell's window edge at fs, model against the drawn column
+# 100: the worst cell's window edge at fs, model against the drawn column
 
 Review R15 and R26 ask that a code one step outside an edge of the procedure's window misread
 in a transistor bench. The trim_edge bench (benches/trim_edge.py) reads the worst of 1,600 cells

@@ -1,4 +1,4 @@
-# 97: the trim procedure's cost in the margin bench
+# 99: the trim procedure's cost in the margin bench
 
 Met after 9fced7d (the margin bench takes its code from the production trim procedure): the
 margin bench took 388 CPU-s a corner at tt and at fs (`signoff sim ... margin`, two runs side by
