@@ -48,8 +48,10 @@ whose run misses its budget says so and stands in ``signoff/pending``.
    * - R5
      - trim re-centred per corner
      - high
-     - the code is picked at the test condition (the corner's process, 1.80 V, 25 C) and held
-     - margin bench: code 16 at every corner, window 0..31 (the whole range: R15, R23)
+     - one code a die, from the die's process (the production procedure, R15, R23, R26), held
+       over the whole supply and temperature range
+     - margin bench: the procedure's code for the corner's process, the reads at the corner's own
+       supply and temperature at that code (codes 0, 19, 0, 29, 0 at tt, ss, ff, fs, sf)
    * - R6
      - the sense window hung on the clock's duty
      - medium
@@ -132,8 +134,13 @@ whose run misses its budget says so and stands in ``signoff/pending``.
    * - R15
      - the trim had no job: every code passed at the test condition
      - high
-     - not built: the trim procedure on the model (pending ``trim_procedure``)
-     - none yet
+     - the production trim procedure (``model/trim.py``) on the read model measured at the die's
+       process: window edges in volts and codes, the code nearest the centre (the margin and
+       weak_cell benches read at its code)
+     - ``margin`` at five corners (signoff sim on 57a32c1's tree, helper runs): codes 0 tt, 19 ss, 0 ff,
+       29 fs, 0 sf; ``trim_edge`` at fs: code 17, one step outside the one's edge (17.55), misreads
+       (-41.2 mV) but code 18 inside it misreads too (-29.8 mV): the model's worst one 76 mV
+       optimistic on the drawn column (note 100), pending ``trim_edge``
    * - R16
      - fixed numbers stood where a limit belongs
      - medium
@@ -181,13 +188,21 @@ whose run misses its budget says so and stands in ``signoff/pending``.
    * - R22
      - a planted fault inside the drawn column reaches no simulation
      - medium
-     - the model's fault goes into a block still simulated as a schematic (comes with the model)
-     - pending ``python_model``
+     - the fourth fault in a block still simulated as a schematic: the follower's mirror as
+       pfet_01v8 (``tests/faults/ref_mirror_pfet.patch``), aimed at the project row ``tap_err``
+       (VREF against its tap, architecture budget 5 mV)
+     - ``ref_ac`` on the clean tree 2.88/4.04/1.77/2.78/3.94 mV (tt/ss/ff/fs/sf), on the patched
+       copy 317.1 mV at ss; the faults check of ``signoff run`` applies it
    * - R23
      - no stress brings the trim window's edges into the range
      - high
-     - the trim procedure on the model (not built)
-     - pending ``trim_procedure``
+     - the procedure finds the edges in volts on the model over the supply and temperature range
+       (not the test condition alone) and picks the code nearest the centre; where the centre lies
+       outside the range it prints the ladder's move and takes the nearest end (R26: the ladder
+       keeps its range)
+     - margin bench's ``trim_*`` lines at five corners; the centre lies outside the range at tt,
+       ff and sf (-24 to -28 codes: a ladder moved by about -0.28 VDD), inside at ss (18.6) and fs
+       (28.8); the datasheet's trim table
    * - R24
      - CI cost 614 CPU-minutes (faa9c6d): it lands only on 8 cores
      - low
@@ -218,10 +233,11 @@ whose run misses its budget says so and stands in ``signoff/pending``.
    * - R26
      - the trim's window must be the worst cell's over the operating range
      - high
-     - not built: the trim procedure (issue 7); weak_cell prints the weak one's and the zero's
-       RBL at SAE in volts for it
-     - ``weak_cell`` prints rbl_weak_one_v and rbl_zero_v at every corner; pending
-       ``trim_procedure``
+     - the procedure's window is the worst-of-1,600 cell's over the operating range at one line
+       and at 4 us, less 3 offset sigmas and the VREF error; weak_cell reads at its code
+     - ``weak_cell`` at the procedure's code (helper runs on 57a32c1's tree): fs code 29, weak_ok 1,
+       weak margin1 337.6 / margin0 101.4 mV; ss code 19, weak_ok 1, 548.2 / 214.9 mV;
+       ``trim_edge`` at fs: pending (R15)
    * - R27
      - long derivations opened the block files
      - low
@@ -266,5 +282,5 @@ whose run misses its budget says so and stands in ``signoff/pending``.
      - medium
      - a keeper as strong as its driver (caught by ``wbl_latch_write``), a write wordline before
        the first row (caught by ``sequencer_reset``), an RBL via left out of the layout (caught by
-       LVS in ``signoff/column.toml``); the model's fault comes with the model (R22)
+       LVS in ``signoff/column.toml``), the follower's mirror as pfet_01v8 (caught by ``tap_err``, R22)
      - the faults check of both ``signoff run``
