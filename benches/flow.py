@@ -7,10 +7,17 @@ openroad session a corner with the corner's extracted parasitics:
   setup_slack_ns, hold_slack_ns   worst over the slow and fast corners, 5 % derates (rows
                                   sequencer_setup, sequencer_hold)
   wsw_setup_slack_ns              the falling-edge WSW flops' own setup (half a cycle)
+  wd_wcs_setup_slack_ns, wd_wcs_hold_slack_ns
+                                  WD against each WCS's falling edge (the data latch's window)
+  gate_setup_slack_ns, gate_hold_slack_ns
+                                  each clock gate's enable against CLK at the gate (WSW at the
+                                  AND that makes WCS; the row rings' latched enables)
   drc_violations                  route_drc (the detailed router's) + antenna_violations
                                   (check_antennas) (row sequencer_routing)
   area_um2                        cell area, fill and taps aside
-  tcq_CORNER_ns                   each macro corner's worst clock-to-out (flow/flow.py, CORNER_LIB)
+  tcq_CORNER_ns                   each macro corner's worst clock-to-out (flow/flow.py, CORNER_LIB);
+                                  tcq_GROUP_CORNER_ns and tcq_min_GROUP_CORNER_ns per group, WCS's
+                                  rise and fall among them
   tcq_diff_ps                     largest difference against flow/seq_timing.spice
   sequencer_mw                    power at typical, the routed netlist's VCD (flow.power)
   gl_failures                     the routed netlist's line test in the rtl bench
@@ -47,7 +54,9 @@ def main():
     for c in flow.FLOW_CORNERS:
         print("setup_slack_%s_ns = %.4f" % (c, fig["%s_setup_slack_ns" % c]))
         print("hold_slack_%s_ns = %.4f" % (c, fig["%s_hold_slack_ns" % c]))
-    print("wsw_setup_slack_ns = %.4f" % fig["wsw_setup_slack_ns"])
+    for k in ("wsw_setup_slack_ns", "wd_wcs_setup_slack_ns", "wd_wcs_hold_slack_ns", "gate_setup_slack_ns",
+              "gate_hold_slack_ns"):
+        print("%s = %.4f" % (k, fig[k]))
     print("route_drc = %d" % drc)
     print("antenna_violations = %d" % fig["antenna_violations"])
     print("drc_violations = %d" % (drc + fig["antenna_violations"]))
@@ -56,8 +65,9 @@ def main():
     params = flow.timing_params(tcq)
     for c in flow.CORNER_LIB:
         print("tcq_%s_ns = %.4f" % (c, params["seq_tcq_%s" % c]))
-        for g, _ in flow.GROUPS:
+        for g, _ in flow.GROUPS + flow.WCS_GROUPS:
             print("tcq_%s_%s_ns = %.4f" % (g, c, params["seq_tcq_%s_%s" % (g, c)]))
+            print("tcq_min_%s_%s_ns = %.4f" % (g, c, params["seq_tcq_min_%s_%s" % (g, c)]))
     print("tcq_diff_ps = %.1f" % diff)
     print("sequencer_mw = %.4f" % pw["sequencer_mw"])
     print("gl_checked = %d" % pw["gl_checked"])

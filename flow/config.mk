@@ -32,3 +32,7 @@ export MAX_REPAIR_ANTENNAS_ITER_DRT = 5
 export OR_SEED   = 7
 export NUM_CORES = 2
 
+
+# clock tree: clkbuf_4 and clkbuf_8, no dummy loads (clkbuf_16 and the dummies
+# took 0.85 of the sequencer's 2.15 mW at tt; notes/97-sequencer-power.md)
+export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -buf_list {sky130_fd_sc_hd__clkbuf_4 sky130_fd_sc_hd__clkbuf_8} -dont_use_dummy_load

@@ -16,6 +16,7 @@ Each raises FlowError when a tool fails or a report it reads is missing or unpar
     python3 flow/flow.py RUN --write    also rewrites flow/seq_timing.spice from this run
     python3 flow/flow.py RUN --power    the power step alone (flow and VCD included)
 """
+import json
 import os
 import re
 import subprocess
@@ -47,6 +48,10 @@ CORNER_LIB = {"tt": ("tt_025C_1v80", "nom"), "ss": ("ss_n40C_1v60", "max"), "ff"
 # outputs grouped as the macro's bridges see them
 GROUPS = (("wd", r"wd\["), ("pulse", r"(pre_n|ren|sae|wen)_[eo]$|rcs_[eo]\["), ("sel", r"[rw]sel_[eo]\["),
           ("wsw", r"wsw_[eo]\["), ("dout", r"dout\["))
+# clock gates besides the eight WCS gates (rtl/seq.sv: the two row rings')
+RING_GATES = 0
+# WCS = WSW AND CLK: its rise from CLK's rise, its fall from CLK's fall
+WCS_GROUPS = (("wcs_rise", r"wcs_[eo]\[\d\]_rise$"), ("wcs_fall", r"wcs_[eo]\[\d\]_fall$"))
 
 
 class FlowError(Exception):
@@ -119,7 +124,8 @@ def timing(run):
         tag = "sta_" + corner
         out = sta(run, "timing", lib, rcx, tag)
         for name in ("setup_slack_ns", "hold_slack_ns", "wsw_setup_slack_ns", "area_um2", "unconstrained",
-                     "wsw_flops"):
+                     "wsw_flops", "wcs_gates", "ring_gates", "wd_wcs_setup_slack_ns", "wd_wcs_hold_slack_ns",
+                     "gate_setup_slack_ns", "gate_hold_slack_ns"):
             fig["%s_%s" % (corner, name)] = number(out, name, tag)
         ant = [re.search(r"Found (\d+) %s violations" % k, out) for k in ("net", "pin")]
         if not all(ant):
@@ -127,9 +133,16 @@ def timing(run):
         fig["%s_antenna" % corner] = int(ant[0].group(1)) + int(ant[1].group(1))
         if fig["%s_wsw_flops" % corner] != 8:
             raise FlowError("%d falling-edge WSW flops found, not 8 (see %s.log)" % (fig["%s_wsw_flops" % corner], tag))
+        if fig["%s_wcs_gates" % corner] != 8:
+            raise FlowError("%d WCS gates found, not 8 (see %s.log)" % (fig["%s_wcs_gates" % corner], tag))
+        if fig["%s_ring_gates" % corner] != RING_GATES:
+            raise FlowError("%d row-ring clock gates found, not %d (see %s.log)"
+                            % (fig["%s_ring_gates" % corner], RING_GATES, tag))
     fig["setup_slack_ns"] = min(fig["%s_setup_slack_ns" % c] for c in FLOW_CORNERS)
     fig["hold_slack_ns"] = min(fig["%s_hold_slack_ns" % c] for c in FLOW_CORNERS)
-    fig["wsw_setup_slack_ns"] = min(fig["%s_wsw_setup_slack_ns" % c] for c in FLOW_CORNERS)
+    for name in ("wsw_setup_slack_ns", "wd_wcs_setup_slack_ns", "wd_wcs_hold_slack_ns", "gate_setup_slack_ns",
+                 "gate_hold_slack_ns"):
+        fig[name] = min(fig["%s_%s" % (c, name)] for c in FLOW_CORNERS)
     fig["unconstrained"] = max(fig["%s_unconstrained" % c] for c in FLOW_CORNERS)
     fig["antenna_violations"] = fig["slow_antenna"]
     fig["area_um2"] = fig["slow_area_um2"]
@@ -153,26 +166,57 @@ def route_drc(run):
     return entries
 
 
+def wcs_edges(path, tag):
+    """WCS's clock-to-out from the tcq session's JSON: each wcs clock's edge at its port, from the
+    required time of WD's checks against it (no uncertainty or derate; the margin is the output
+    delay): {port_rise|port_fall: {tcq_max, tcq_min}}."""
+    if not os.path.exists(path):
+        raise FlowError("missing %s" % path)
+    docs = re.findall(r'(?ms)^\{"checks": \[.*?^\]\s*\}', open(path).read())
+    per = {}
+    for doc in docs:
+        for c in json.loads(doc)["checks"]:
+            if c.get("crpr", 0.0) != 0.0:
+                raise FlowError("clock reconvergence in a WCS check (see %s.log)" % tag)
+            edge = c["target_clock_edge"]
+            t0 = 0.0 if edge == "rise" else 2.25
+            sign = 1.0 if c["path_type"] == "max" else -1.0
+            lat = (c["required_time"] + sign * c["margin"]) * 1e9 - t0
+            lat -= 5.0 * round((lat - 2.5) / 5.0)   # the edge of the check's own cycle
+            m = re.match(r"wcs_([eo])(\d)$", c["target_clock"])
+            if not m:
+                raise FlowError("unknown clock %s in %s" % (c["target_clock"], path))
+            port = "wcs_%s[%s]_%s" % (m.group(1), m.group(2), edge)
+            d = per.setdefault(port, {"tcq_max": -1e9, "tcq_min": 1e9})
+            d["tcq_max"] = max(d["tcq_max"], lat)
+            d["tcq_min"] = min(d["tcq_min"], lat)
+    if len(per) != 16:
+        raise FlowError("WCS edges found at %d of 16 (see %s)" % (len(per), path))
+    return per
+
+
 def clock_to_out(run):
     """Each macro corner's clock-to-out from the CLK port into the SDC's loads, no derate:
-    {corner: {group: (max_ns, min_ns)}}, groups as GROUPS."""
+    {corner: {group: (max_ns, min_ns)}}, groups as GROUPS and WCS_GROUPS."""
     out = {}
     for corner, (lib, rcx) in CORNER_LIB.items():
         tag = "tcq_" + corner
-        text = sta(run, "tcq", lib, rcx, tag)
+        wjson = os.path.join(os.path.abspath(run), tag + "_wcs.json")
+        text = sta(run, "tcq", lib, rcx, tag, {"SEQ_WCS_JSON": wjson})
         rows = re.findall(r"(?m)^(tcq_max|tcq_min) (\S+) = ([-+0-9.eE]+)$", text)
         per = {}
         for kind, port, val in rows:
             per.setdefault(port, {})[kind] = float(val)
         if len(per) < 100:
             raise FlowError("only %d outputs timed in %s.log" % (len(per), tag))
+        per.update(wcs_edges(wjson, tag))
         g = {}
-        for name, pat in GROUPS:
+        for name, pat in GROUPS + WCS_GROUPS:
             ports = [p for p in per if re.match(pat, p)]
             if not ports or any(len(per[p]) != 2 for p in ports):
                 raise FlowError("group %s unread in %s.log" % (name, tag))
             g[name] = (max(per[p]["tcq_max"] for p in ports), min(per[p]["tcq_min"] for p in ports))
-        unknown = [p for p in per if not any(re.match(pat, p) for _, pat in GROUPS)]
+        unknown = [p for p in per if not any(re.match(pat, p) for _, pat in GROUPS + WCS_GROUPS)]
         if unknown:
             raise FlowError("outputs in no group: %s" % " ".join(unknown))
         out[corner] = g
@@ -185,7 +229,7 @@ def timing_params(tcq):
     p = {}
     for corner, g in tcq.items():
         p["seq_tcq_%s" % corner] = max(g[n][0] for n, _ in GROUPS if n != "dout")
-        for n, _ in GROUPS:
+        for n, _ in GROUPS + WCS_GROUPS:
             p["seq_tcq_%s_%s" % (n, corner)] = g[n][0]
             p["seq_tcq_min_%s_%s" % (n, corner)] = g[n][1]
     return p
@@ -199,7 +243,9 @@ def write_timing(tcq, path=TIMING_FILE):
              "* From the CLK port (the clock tree included) to each output into the SDC's loads",
              "* (flow/constraint.sdc), at the Liberty of flow.py's CORNER_LIB, no derate; WSW from the",
              "* falling edge. seq_tcq_CORNER: the worst over WD, the pulses, the selects and WSW;",
-             "* _GROUP_ the worst of a group, _min_GROUP_ its earliest."]
+             "* _GROUP_ the worst of a group, _min_GROUP_ its earliest. WCS (WSW AND CLK, gated in the",
+             "* sequencer): wcs_rise from CLK's rising edge, wcs_fall from its falling edge (2.25 ns at",
+             "* the SDC's 45 % duty: add the bench's own falling edge)."]
     for k, v in sorted(timing_params(tcq).items()):
         lines.append(".param %s=%.4fn" % (k, v))
     with open(path, "w") as f:
@@ -301,8 +347,9 @@ def main():
     except FlowError as e:
         print("flow: " + str(e))
         sys.exit(1)
-    for k in ("setup_slack_ns", "hold_slack_ns", "wsw_setup_slack_ns", "unconstrained", "antenna_violations",
-              "area_um2"):
+    for k in ("setup_slack_ns", "hold_slack_ns", "wsw_setup_slack_ns", "wd_wcs_setup_slack_ns",
+              "wd_wcs_hold_slack_ns", "gate_setup_slack_ns", "gate_hold_slack_ns", "unconstrained",
+              "antenna_violations", "area_um2"):
         print("%s = %s" % (k, fig[k]))
     print("route_drc = %d" % drc)
     for k, v in sorted(timing_params(tcq).items()):

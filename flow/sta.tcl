@@ -17,8 +17,96 @@ read_spef $::env(SEQ_SPEF)
 
 proc fig { name value } { puts [format "%s = %.4f" $name $value] }
 
+# the gate of a WCS port: back from the port through one-input cells to the AND;
+# returns {enable_pin clock_pin}, the clock pin the one whose chain reaches CLK
+proc back_to_gate { pin } {
+  while { 1 } {
+    set net [get_nets -of_objects $pin]
+    set drv [get_pins -of_objects $net -filter "direction == output"]
+    if { [llength $drv] != 1 } { return "" }
+    set cell [get_cells -of_objects $drv]
+    set ins [get_pins -of_objects $cell -filter "direction == input"]
+    if { [llength $ins] != 1 } { return $cell }
+    set pin $ins
+  }
+}
+proc reaches_clk { pin } {
+  while { 1 } {
+    set net [get_nets -of_objects $pin]
+    if { [llength [get_ports -quiet [get_full_name $net]]] } { return [expr {[get_full_name $net] == "clk"}] }
+    set drv [get_pins -of_objects $net -filter "direction == output"]
+    if { [llength $drv] != 1 } { return 0 }
+    set ins [get_pins -of_objects [get_cells -of_objects $drv] -filter "direction == input"]
+    if { [llength $ins] != 1 } { return 0 }
+    set pin $ins
+  }
+}
+proc gate_pins { cell } {
+  set en ""; set ck ""
+  foreach p [get_pins -of_objects $cell -filter "direction == input"] {
+    if { [reaches_clk $p] } { set ck $p } else { set en $p }
+  }
+  return [list $en $ck]
+}
+proc wcs_gates { } {
+  set gates {}
+  foreach port [get_ports {wcs_*}] {
+    set net [get_nets [get_full_name $port]]
+    set drv [get_pins -of_objects $net -filter "direction == output"]
+    set ins [get_pins -of_objects [get_cells -of_objects $drv] -filter "direction == input"]
+    set cell [expr {[llength $ins] == 1 ? [back_to_gate [lindex $ins 0]] : [get_cells -of_objects $drv]}]
+    lassign [gate_pins $cell] en ck
+    if { $en == "" || $ck == "" } { error "no gate found behind [get_full_name $port]" }
+    lappend gates [list [get_full_name $port] $en $ck]
+  }
+  return $gates
+}
+# every other two-input logic cell with CLK on one input (the row rings' gates);
+# flops and latches (df*, dl*) aside
+proc ring_gates { wcs } {
+  set seen {}
+  foreach g $wcs { lappend seen [get_full_name [get_cells -of_objects [lindex $g 1]]] }
+  set gates {}
+  foreach cell [get_cells *] {
+    set ref [get_property $cell ref_name]
+    if { [regexp {__(df|dl|sdf|edf)} $ref] } { continue }
+    if { [lsearch -exact $seen [get_full_name $cell]] >= 0 } { continue }
+    set ins [get_pins -of_objects $cell -filter "direction == input"]
+    if { [llength $ins] != 2 } { continue }
+    lassign [gate_pins $cell] en ck
+    if { $en != "" && $ck != "" } { lappend gates [list [get_full_name $cell] $en $ck] }
+  }
+  return $gates
+}
+
 set mode $::env(SEQ_MODE)
 if { $mode == "timing" } {
+  # the clock gates (WSW AND CLK for each WCS, the rings' latched enables AND
+  # CLK): the enable settled 0.1 ns before CLK rises at the gate, held 0.1 ns
+  # after it falls there (the gate's clock-gating check)
+  set gates [wcs_gates]
+  puts "wcs_gates = [llength $gates]"
+  set rgates [ring_gates $gates]
+  puts "ring_gates = [llength $rgates]"
+  set gates [concat $gates $rgates]
+  # (a data check is a same-edge check: the multicycles pair WSW's launch on
+  # CLK's fall with the next rise for setup and with that same fall for hold)
+  foreach g $gates {
+    lassign $g port en ck
+    set_data_check -rise_from $ck -to $en -setup 0.1
+    set_data_check -fall_from $ck -to $en -hold 0.1
+    set_multicycle_path -setup 1 -to $en
+    set_multicycle_path -hold -1 -to $en
+  }
+  foreach {dly tag} {max setup min hold} {
+    set worst 1e9
+    foreach g $gates {
+      foreach pe [find_timing_paths -to [lindex $g 1] -path_delay $dly] {
+        set worst [expr {min($worst, [get_property $pe slack])}]
+      }
+    }
+    fig gate_${tag}_slack_ns $worst
+  }
   # slack with the SDC's 5 % derates
   fig setup_slack_ns [sta::worst_slack -max]
   fig hold_slack_ns [sta::worst_slack -min]
@@ -30,6 +118,16 @@ if { $mode == "timing" } {
     set worst [expr {min($worst, [get_property $pe slack])}]
   }
   fig wsw_setup_slack_ns $worst
+  # WD against each WCS's falling edge (the SDC's output delays on the wcs clocks)
+  foreach {dly tag} {max setup min hold} {
+    set worst 1e9
+    foreach pe [find_timing_paths -to [get_ports {wd[*]}] -path_delay $dly -group_path_count 1000 -endpoint_path_count 8] {
+      if { [string match "wcs_*" [get_name [get_property $pe endpoint_clock]]] } {
+        set worst [expr {min($worst, [get_property $pe slack])}]
+      }
+    }
+    fig wd_wcs_${tag}_slack_ns $worst
+  }
   # every endpoint constrained
   set n 0
   foreach line [split [with_output_to_variable v { check_setup -verbose -unconstrained_endpoints }] "\n"] {
@@ -57,8 +155,23 @@ if { $mode == "timing" } {
     set launch [expr {[string match "wsw_*" $name] ? 2.25 : 0.0}]
     foreach {dly tag} {max tcq_max min tcq_min} {
       set pe [lindex [find_timing_paths -to $port -path_delay $dly] 0]
+      if { $pe == "" } { error "no $dly path to $name" }
       set pt [lindex [get_property $pe points] end]
       puts [format "%s %s = %.4f" $tag $name [expr {[get_property $pt arrival] - $launch}]]
+    }
+  }
+  # WCS: each port's generated clock, CLK through the tree and the gate: WD
+  # checked against both its edges with no margin; each check's required time
+  # is the edge's arrival at the port (JSON into SEQ_WCS_JSON, read by flow.py)
+  set_clock_uncertainty 0.0 [get_clocks wcs_*]
+  foreach c [get_clocks wcs_*] {
+    set_output_delay -clock $c 0.0 -add_delay [get_ports {wd[*]}]
+  }
+  close [open $::env(SEQ_WCS_JSON) w]
+  foreach c [get_clocks wcs_*] {
+    foreach dly {max min} {
+      report_checks -path_group [get_name $c] -path_delay $dly -format json -group_path_count 40 \
+        -endpoint_path_count 4 >> $::env(SEQ_WCS_JSON)
     }
   }
 } elseif { $mode == "power" } {
