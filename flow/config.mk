@@ -8,6 +8,8 @@ export PLATFORM        = sky130hd
 export VERILOG_FILES      = $(FLOW_SRC)/../rtl/seq.sv
 export SDC_FILE           = $(FLOW_SRC)/constraint.sdc
 export SYNTH_HDL_FRONTEND = slang
+# the row rings' clock gates: the platform's OPENROAD_CLKGATE as sky130_fd_sc_hd__dlclkp_1
+export VERILOG_DEFINES    = -D OPENROAD_CLKGATE
 
 # slow and fast corners (signoff help closing): ends of the macro's range
 # slow: ss, 1.60 V, -40 C (the macro's ss is 1.62 V, -20 C; cold is slower at low supply)
@@ -33,6 +35,10 @@ export OR_SEED   = 7
 export NUM_CORES = 2
 
 
-# clock tree: clkbuf_4 and clkbuf_8, no dummy loads (clkbuf_16 and the dummies
+# clock tree: clkbuf_4 and clkbuf_8, no dummy loads, no delay buffers that
+# balance the gated rings against the rest (clkbuf_16 and the dummies
 # took 0.85 of the sequencer's 2.15 mW at tt; notes/97-sequencer-power.md)
-export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -buf_list {sky130_fd_sc_hd__clkbuf_4 sky130_fd_sc_hd__clkbuf_8} -dont_use_dummy_load
+export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -buf_list {sky130_fd_sc_hd__clkbuf_4 sky130_fd_sc_hd__clkbuf_8} -dont_use_dummy_load -no_insertion_delay
+
+# port buffers: buf_1 (buffer_ports' own pick, clkdlybuf4s15_1, took 0.14 mW at tt)
+export BUFFER_PORTS_ARGS = -buffer_cell sky130_fd_sc_hd__buf_1

@@ -84,8 +84,63 @@ set_output_delay -clock clk -max 2.0 [get_ports {dout[*]}]
 set_output_delay -clock clk -min 0.0 [get_ports {dout[*]}]
 
 #   WCS: each port is its generated clock's source; the data path from the
-#   WSW flop through the AND is the gate's clock-gating check, which OpenSTA
-#   does not infer here: flow/sta.tcl checks it as a data check on the gate's
-#   pins (WSW settled 0.1 ns before CLK rises there, held 0.1 ns after it
-#   falls), so the port itself is no data endpoint
+#   WSW flop through the AND is the gate's clock-gating check below, so the
+#   port itself is no data endpoint
 set_false_path -to [get_ports {wcs_*[*]}]
+
+# the gate behind a WCS port: back from the port through one-input cells to
+# the AND; its clock pin the one whose chain of one-input cells reaches CLK
+proc back_to_gate { pin } {
+  while { 1 } {
+    set net [get_nets -of_objects $pin]
+    set drv [get_pins -of_objects $net -filter "direction == output"]
+    if { [llength $drv] != 1 } { return "" }
+    set cell [get_cells -of_objects $drv]
+    set ins [get_pins -of_objects $cell -filter "direction == input"]
+    if { [llength $ins] != 1 } { return $cell }
+    set pin $ins
+  }
+}
+proc reaches_clk { pin } {
+  while { 1 } {
+    set net [get_nets -of_objects $pin]
+    if { [llength [get_ports -quiet [get_full_name $net]]] } { return [expr {[get_full_name $net] == "clk"}] }
+    set drv [get_pins -of_objects $net -filter "direction == output"]
+    if { [llength $drv] != 1 } { return 0 }
+    set ins [get_pins -of_objects [get_cells -of_objects $drv] -filter "direction == input"]
+    if { [llength $ins] != 1 } { return 0 }
+    set pin $ins
+  }
+}
+proc gate_pins { cell } {
+  set en ""; set ck ""
+  foreach p [get_pins -of_objects $cell -filter "direction == input"] {
+    if { [reaches_clk $p] } { set ck $p } else { set en $p }
+  }
+  return [list $en $ck]
+}
+proc wcs_gates { } {
+  set gates {}
+  foreach port [get_ports {wcs_*}] {
+    set net [get_nets [get_full_name $port]]
+    set drv [get_pins -of_objects $net -filter "direction == output"]
+    set ins [get_pins -of_objects [get_cells -of_objects $drv] -filter "direction == input"]
+    set cell [expr {[llength $ins] == 1 ? [back_to_gate [lindex $ins 0]] : [get_cells -of_objects $drv]}]
+    lassign [gate_pins $cell] en ck
+    if { $en == "" || $ck == "" } { error "no gate found behind [get_full_name $port]" }
+    lappend gates [list [get_full_name $port] $en $ck]
+  }
+  return $gates
+}
+# the AND of WSW and CLK behind each WCS port (OpenSTA infers no gating check
+# where a gate drives only a port): WSW settled 0.1 ns before CLK rises at the
+# gate, held 0.1 ns after CLK falls there
+foreach g [wcs_gates] {
+  lassign $g port en ck
+  set_data_check -rise_from $ck -to $en -setup 0.1
+  set_data_check -fall_from $ck -to $en -hold 0.1
+  # a data check pairs same edges: WSW, launched on CLK's fall, against the
+  # next rise for setup and that same fall for hold
+  set_multicycle_path -setup 1 -to $en
+  set_multicycle_path -hold -1 -to $en
+}

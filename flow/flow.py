@@ -49,7 +49,7 @@ CORNER_LIB = {"tt": ("tt_025C_1v80", "nom"), "ss": ("ss_n40C_1v60", "max"), "ff"
 GROUPS = (("wd", r"wd\["), ("pulse", r"(pre_n|ren|sae|wen)_[eo]$|rcs_[eo]\["), ("sel", r"[rw]sel_[eo]\["),
           ("wsw", r"wsw_[eo]\["), ("dout", r"dout\["))
 # clock gates besides the eight WCS gates (rtl/seq.sv: the two row rings')
-RING_GATES = 0
+RING_GATES = 2
 # WCS = WSW AND CLK: its rise from CLK's rise, its fall from CLK's fall
 WCS_GROUPS = (("wcs_rise", r"wcs_[eo]\[\d\]_rise$"), ("wcs_fall", r"wcs_[eo]\[\d\]_fall$"))
 

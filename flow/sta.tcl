@@ -17,91 +17,19 @@ read_spef $::env(SEQ_SPEF)
 
 proc fig { name value } { puts [format "%s = %.4f" $name $value] }
 
-# the gate of a WCS port: back from the port through one-input cells to the AND;
-# returns {enable_pin clock_pin}, the clock pin the one whose chain reaches CLK
-proc back_to_gate { pin } {
-  while { 1 } {
-    set net [get_nets -of_objects $pin]
-    set drv [get_pins -of_objects $net -filter "direction == output"]
-    if { [llength $drv] != 1 } { return "" }
-    set cell [get_cells -of_objects $drv]
-    set ins [get_pins -of_objects $cell -filter "direction == input"]
-    if { [llength $ins] != 1 } { return $cell }
-    set pin $ins
-  }
-}
-proc reaches_clk { pin } {
-  while { 1 } {
-    set net [get_nets -of_objects $pin]
-    if { [llength [get_ports -quiet [get_full_name $net]]] } { return [expr {[get_full_name $net] == "clk"}] }
-    set drv [get_pins -of_objects $net -filter "direction == output"]
-    if { [llength $drv] != 1 } { return 0 }
-    set ins [get_pins -of_objects [get_cells -of_objects $drv] -filter "direction == input"]
-    if { [llength $ins] != 1 } { return 0 }
-    set pin $ins
-  }
-}
-proc gate_pins { cell } {
-  set en ""; set ck ""
-  foreach p [get_pins -of_objects $cell -filter "direction == input"] {
-    if { [reaches_clk $p] } { set ck $p } else { set en $p }
-  }
-  return [list $en $ck]
-}
-proc wcs_gates { } {
-  set gates {}
-  foreach port [get_ports {wcs_*}] {
-    set net [get_nets [get_full_name $port]]
-    set drv [get_pins -of_objects $net -filter "direction == output"]
-    set ins [get_pins -of_objects [get_cells -of_objects $drv] -filter "direction == input"]
-    set cell [expr {[llength $ins] == 1 ? [back_to_gate [lindex $ins 0]] : [get_cells -of_objects $drv]}]
-    lassign [gate_pins $cell] en ck
-    if { $en == "" || $ck == "" } { error "no gate found behind [get_full_name $port]" }
-    lappend gates [list [get_full_name $port] $en $ck]
-  }
-  return $gates
-}
-# every other two-input logic cell with CLK on one input (the row rings' gates);
-# flops and latches (df*, dl*) aside
-proc ring_gates { wcs } {
-  set seen {}
-  foreach g $wcs { lappend seen [get_full_name [get_cells -of_objects [lindex $g 1]]] }
-  set gates {}
-  foreach cell [get_cells *] {
-    set ref [get_property $cell ref_name]
-    if { [regexp {__(df|dl|sdf|edf)} $ref] } { continue }
-    if { [lsearch -exact $seen [get_full_name $cell]] >= 0 } { continue }
-    set ins [get_pins -of_objects $cell -filter "direction == input"]
-    if { [llength $ins] != 2 } { continue }
-    lassign [gate_pins $cell] en ck
-    if { $en != "" && $ck != "" } { lappend gates [list [get_full_name $cell] $en $ck] }
-  }
-  return $gates
-}
-
 set mode $::env(SEQ_MODE)
 if { $mode == "timing" } {
-  # the clock gates (WSW AND CLK for each WCS, the rings' latched enables AND
-  # CLK): the enable settled 0.1 ns before CLK rises at the gate, held 0.1 ns
-  # after it falls there (the gate's clock-gating check)
+  # the clock gates: WSW AND CLK for each WCS (the SDC's checks on the gate),
+  # and the rings' integrated gates (their Liberty's checks)
   set gates [wcs_gates]
   puts "wcs_gates = [llength $gates]"
-  set rgates [ring_gates $gates]
-  puts "ring_gates = [llength $rgates]"
-  set gates [concat $gates $rgates]
-  # (a data check is a same-edge check: the multicycles pair WSW's launch on
-  # CLK's fall with the next rise for setup and with that same fall for hold)
-  foreach g $gates {
-    lassign $g port en ck
-    set_data_check -rise_from $ck -to $en -setup 0.1
-    set_data_check -fall_from $ck -to $en -hold 0.1
-    set_multicycle_path -setup 1 -to $en
-    set_multicycle_path -hold -1 -to $en
-  }
+  set icg [get_cells -quiet -filter "ref_name =~ *__dlclkp_*" *]
+  puts "ring_gates = [llength $icg]"
+  set ens [concat [lmap g $gates {lindex $g 1}] [get_pins -quiet -of_objects $icg -filter "name == GATE"]]
   foreach {dly tag} {max setup min hold} {
     set worst 1e9
-    foreach g $gates {
-      foreach pe [find_timing_paths -to [lindex $g 1] -path_delay $dly] {
+    foreach en $ens {
+      foreach pe [find_timing_paths -to $en -path_delay $dly] {
         set worst [expr {min($worst, [get_property $pe slack])}]
       }
     }

@@ -56,20 +56,12 @@ module seq (
     dout <= rd;
     if (!rst_n) begin
       ph      <= 8'b0000_1000;          // state after edge 155: ph = 3
-      ring_e  <= 20'h80000;             // E: virtual row 38 (ring row 19): reads row 0 first
-      ring_o  <= 20'h40000;             // O: advances to virtual row 39 at edge 156
       live    <= 1'b0;
-      col_e   <= 1'b0;
-      col_o   <= 1'b0;
       pre_n_e <= 1'b0; ren_e <= 1'b0; sae_e <= 1'b0; wen_e <= 1'b0; rcs_e <= 4'b0;
       pre_n_o <= 1'b0; ren_o <= 1'b0; sae_o <= 1'b0; wen_o <= 1'b0; rcs_o <= 4'b0;
     end else begin
       ph   <= ph_next;
       live <= live | ph_next[0];
-      if (cn_e[0]) ring_e <= {ring_e[18:0], ring_e[19]};
-      if (cn_o[0]) ring_o <= {ring_o[18:0], ring_o[19]};
-      if (cn_e[0] && (live || ph_next[0])) col_e <= 1'b1;
-      if (cn_o[0] && live) col_o <= 1'b1;
       // half E
       pre_n_e <=  cn_e[4] | cn_e[5];
       ren_e   <=  cn_e[4] | cn_e[5];
@@ -82,6 +74,47 @@ module seq (
       sae_o   <=  cn_o[5];
       wen_o   <= (cn_o[4] | cn_o[5] | cn_o[6]) & col_o;
       rcs_o   <= {cn_o[2], cn_o[1], cn_o[0], cn_o[7]};
+    end
+  end
+
+  // Row rings: clocked only at their half's E0 (and in reset) through a clock gate: the
+  // enable is latched while CLK is low, so the gated clock is a whole high phase or none.
+  // Synthesis takes the kit's integrated gate (ORFS's OPENROAD_CLKGATE, sky130_fd_sc_hd__dlclkp:
+  // latch and AND on one clock pin); simulation the same latch and AND.
+  logic en_e, en_o, gclk_e, gclk_o;
+  assign en_e = cn_e[0] | ~rst_n;
+  assign en_o = cn_o[0] | ~rst_n;
+`ifdef SYNTHESIS
+  OPENROAD_CLKGATE u_cg_e (.CK(clk), .E(en_e), .GCK(gclk_e));
+  OPENROAD_CLKGATE u_cg_o (.CK(clk), .E(en_o), .GCK(gclk_o));
+`else
+  logic enl_e, enl_o;
+  always_latch begin
+    if (!clk) begin
+      enl_e = en_e;
+      enl_o = en_o;
+    end
+  end
+  assign gclk_e = clk & enl_e;
+  assign gclk_o = clk & enl_o;
+`endif
+
+  always_ff @(posedge gclk_e) begin
+    if (!rst_n) begin
+      ring_e <= 20'h80000;              // E: virtual row 38 (ring row 19): reads row 0 first
+      col_e  <= 1'b0;
+    end else begin
+      ring_e <= {ring_e[18:0], ring_e[19]};
+      if (live || ph_next[0]) col_e <= 1'b1;
+    end
+  end
+  always_ff @(posedge gclk_o) begin
+    if (!rst_n) begin
+      ring_o <= 20'h40000;              // O: advances to virtual row 39 at edge 156
+      col_o  <= 1'b0;
+    end else begin
+      ring_o <= {ring_o[18:0], ring_o[19]};
+      if (live) col_o <= 1'b1;
     end
   end
 
