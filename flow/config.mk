@@ -35,10 +35,11 @@ export OR_SEED   = 7
 export NUM_CORES = 2
 
 
-# clock tree: clkbuf_4 and clkbuf_8, no dummy loads, no delay buffers that
-# balance the gated rings against the rest (clkbuf_16 and the dummies
-# took 0.85 of the sequencer's 2.15 mW at tt; notes/97-sequencer-power.md)
-export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -buf_list {sky130_fd_sc_hd__clkbuf_4 sky130_fd_sc_hd__clkbuf_8} -dont_use_dummy_load -no_insertion_delay
+# clock tree: clkbuf_2 and clkbuf_4 in clusters of up to 30 sinks, no dummy
+# loads, no delay buffers that balance the gated rings against the rest
+# (clkbuf_16 and the dummies took 0.85 of the sequencer's 2.15 mW at tt;
+# notes/97-sequencer-power.md)
+export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -buf_list {sky130_fd_sc_hd__clkbuf_2 sky130_fd_sc_hd__clkbuf_4} -dont_use_dummy_load -no_insertion_delay -sink_clustering_size 30 -sink_clustering_max_diameter 100
 
 # port buffers: buf_1 (buffer_ports' own pick, clkdlybuf4s15_1, took 0.14 mW at tt)
 export BUFFER_PORTS_ARGS = -buffer_cell sky130_fd_sc_hd__buf_1

@@ -33,6 +33,7 @@ stimulus, edges 160 to 200, 40 cycles of 5 ns, timescale 1 ps; 1296 pins annotat
 | r4 | CTS -no_insertion_delay in place of it | 0.000 / +0.009 | 1.116 |
 | r4b | + port buffers buf_1 (buffer_ports' own pick is clkdlybuf4s15_1) | +0.372 / -0.004 | 1.027 |
 | r5 | + the kit's integrated gate (dlclkp) for the rings in synthesis | +0.376 / +0.052 | 1.021 |
+| r6 | CTS buffers clkbuf_2/4, sink clusters of up to 30 within 100 um | +0.339 / +0.054 | 0.974 |
 
 r2: TritonCTS balanced the gated rings' latency against the rest with 16 clkbuf_8 delay buffers
 ("Balancing latency for clock clk"), 0.66 mW for 31 clkbuf_8, and pushed the WCS gates' clock to
@@ -44,7 +45,14 @@ dlclkp puts both on one.
 
 r5 by report_power groups: sequential 0.470 (84 flops, 42 of them in the gated rings, and the two
 dlclkp), clock 0.292 (11 clkbuf_8), combinational 0.259 (148 buf_1 port buffers 0.175, most of it
-the outputs' 20 fF loads; 17 dlygate4sd3 hold buffers 0.033, ten of them on DIN).
+the outputs' 20 fF loads; 17 dlygate4sd3 hold buffers 0.033, ten of them on DIN). r6 by cell:
+flops 0.472 (77 dfxtp_1, 7 dfxtp_2), the two dlclkp 0.013, clock tree 0.178 (11 clkbuf_4, 0.124
+of it the clock nets' own switching), port buffers 0.174, the four clkbuf_16 repeaters on REN and
+WEN (110 fF each) 0.052, hold buffers 0.039 (23 dlygate4sd3), the rest 0.045.
+
+r6 is committed; `signoff sim signoff/poplar-line.toml flow` on it: setup 0.3394 ns, hold 0.0543,
+0 route DRC, 0 antenna, area 3221 um2, sequencer_mw 0.9736, tcq_diff_ps 0.0, routed netlist's line
+test 320 checked 0 failed; 143 CPU-s user and 9 system, 1 min 51 s wall.
 
 ## Budgets (flow/constraint.sdc), from the CLK port
 
@@ -61,5 +69,7 @@ the outputs' 20 fF loads; 17 dlygate4sd3 hold buffers 0.033, ten of them on DIN)
 
 ## Open
 
-sequencer_mw 1.021 mW stays above the architecture's 0.8 mW; the flops clocked every cycle
-(about 44 of them: phase ring, WD, DOUT, pulses, WSW) take about 0.4 mW alone.
+sequencer_mw 0.974 mW stays above the architecture's 0.8 mW; the flops clocked every cycle
+(about 44 of them: phase ring, WD, DOUT, pulses, WSW) take about 0.4 mW alone, and the outputs'
+loads about 0.13. With transistor_mw about 1.05 mW the power row's total is about 2.02 mW of 2.4
+(the power bench not rerun here).
