@@ -89,8 +89,9 @@ if { $mode == "timing" } {
     }
   }
   # WCS: each port's generated clock, CLK through the tree and the gate: WD
-  # checked against both its edges with no margin; each check's required time
-  # is the edge's arrival at the port (JSON into SEQ_WCS_JSON, read by flow.py)
+  # checked against its rise with no margin, and against its fall with the
+  # SDC's; each check's required time and margin give the edge's arrival at the
+  # port (JSON into SEQ_WCS_JSON, read by flow.py)
   set_clock_uncertainty 0.0 [get_clocks wcs_*]
   foreach c [get_clocks wcs_*] {
     set_output_delay -clock $c 0.0 -add_delay [get_ports {wd[*]}]
