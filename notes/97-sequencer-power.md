@@ -34,6 +34,7 @@ stimulus, edges 160 to 200, 40 cycles of 5 ns, timescale 1 ps; 1296 pins annotat
 | r4b | + port buffers buf_1 (buffer_ports' own pick is clkdlybuf4s15_1) | +0.372 / -0.004 | 1.027 |
 | r5 | + the kit's integrated gate (dlclkp) for the rings in synthesis | +0.376 / +0.052 | 1.021 |
 | r6 | CTS buffers clkbuf_2/4, sink clusters of up to 30 within 100 um | +0.339 / +0.054 | 0.974 |
+| r7 | CTS buffers clkbuf_1/2 (not kept) | -0.507 / +0.057 | 0.958 |
 
 r2: TritonCTS balanced the gated rings' latency against the rest with 16 clkbuf_8 delay buffers
 ("Balancing latency for clock clk"), 0.66 mW for 31 clkbuf_8, and pushed the WCS gates' clock to
@@ -50,7 +51,8 @@ flops 0.472 (77 dfxtp_1, 7 dfxtp_2), the two dlclkp 0.013, clock tree 0.178 (11 
 of it the clock nets' own switching), port buffers 0.174, the four clkbuf_16 repeaters on REN and
 WEN (110 fF each) 0.052, hold buffers 0.039 (23 dlygate4sd3), the rest 0.045.
 
-r6 is committed; `signoff sim signoff/poplar-line.toml flow` on it: setup 0.3394 ns, hold 0.0543,
+r7's slower tree misses the WSW flops' half cycle from the phase ring (-0.507 ns at slow). r6 is
+committed; `signoff sim signoff/poplar-line.toml flow` on it: setup 0.3394 ns, hold 0.0543,
 0 route DRC, 0 antenna, area 3221 um2, sequencer_mw 0.9736, tcq_diff_ps 0.0, routed netlist's line
 test 320 checked 0 failed; 143 CPU-s user and 9 system, 1 min 51 s wall.
 
