@@ -73,5 +73,6 @@ test 320 checked 0 failed; 143 CPU-s user and 9 system, 1 min 51 s wall.
 
 sequencer_mw 0.974 mW stays above the architecture's 0.8 mW; the flops clocked every cycle
 (about 44 of them: phase ring, WD, DOUT, pulses, WSW) take about 0.4 mW alone, and the outputs'
-loads about 0.13. With transistor_mw about 1.05 mW the power row's total is about 2.02 mW of 2.4
-(the power bench not rerun here).
+loads about 0.13. `signoff sim signoff/poplar-line.toml power --corner tt` on r6's tree (the bench
+runs the flow afresh): transistor_mw 1.0486, sequencer_mw 0.9736, total_mw 2.0222 (at most 2.4),
+read and write errors 0 of 400 and 360; 1168 CPU-s user, 19 min wall beside other runs.
