@@ -19,6 +19,22 @@ proc fig { name value } { puts [format "%s = %.4f" $name $value] }
 
 set mode $::env(SEQ_MODE)
 if { $mode == "timing" } {
+  # the clock gates: WSW AND CLK for each WCS (the SDC's checks on the gate),
+  # and the rings' integrated gates (their Liberty's checks)
+  set gates [wcs_gates]
+  puts "wcs_gates = [llength $gates]"
+  set icg [get_cells -quiet -filter "ref_name =~ *__dlclkp_*" *]
+  puts "ring_gates = [llength $icg]"
+  set ens [concat [lmap g $gates {lindex $g 1}] [get_pins -quiet -of_objects $icg -filter "name == GATE"]]
+  foreach {dly tag} {max setup min hold} {
+    set worst 1e9
+    foreach en $ens {
+      foreach pe [find_timing_paths -to $en -path_delay $dly] {
+        set worst [expr {min($worst, [get_property $pe slack])}]
+      }
+    }
+    fig gate_${tag}_slack_ns $worst
+  }
   # slack with the SDC's 5 % derates
   fig setup_slack_ns [sta::worst_slack -max]
   fig hold_slack_ns [sta::worst_slack -min]
@@ -30,6 +46,16 @@ if { $mode == "timing" } {
     set worst [expr {min($worst, [get_property $pe slack])}]
   }
   fig wsw_setup_slack_ns $worst
+  # WD against each WCS's falling edge (the SDC's output delays on the wcs clocks)
+  foreach {dly tag} {max setup min hold} {
+    set worst 1e9
+    foreach pe [find_timing_paths -to [get_ports {wd[*]}] -path_delay $dly -group_path_count 1000 -endpoint_path_count 8] {
+      if { [string match "wcs_*" [get_name [get_property $pe endpoint_clock]]] } {
+        set worst [expr {min($worst, [get_property $pe slack])}]
+      }
+    }
+    fig wd_wcs_${tag}_slack_ns $worst
+  }
   # every endpoint constrained
   set n 0
   foreach line [split [with_output_to_variable v { check_setup -verbose -unconstrained_endpoints }] "\n"] {
@@ -57,8 +83,24 @@ if { $mode == "timing" } {
     set launch [expr {[string match "wsw_*" $name] ? 2.25 : 0.0}]
     foreach {dly tag} {max tcq_max min tcq_min} {
       set pe [lindex [find_timing_paths -to $port -path_delay $dly] 0]
+      if { $pe == "" } { error "no $dly path to $name" }
       set pt [lindex [get_property $pe points] end]
       puts [format "%s %s = %.4f" $tag $name [expr {[get_property $pt arrival] - $launch}]]
+    }
+  }
+  # WCS: each port's generated clock, CLK through the tree and the gate: WD
+  # checked against its rise with no margin, and against its fall with the
+  # SDC's; each check's required time and margin give the edge's arrival at the
+  # port (JSON into SEQ_WCS_JSON, read by flow.py)
+  set_clock_uncertainty 0.0 [get_clocks wcs_*]
+  foreach c [get_clocks wcs_*] {
+    set_output_delay -clock $c 0.0 -add_delay [get_ports {wd[*]}]
+  }
+  close [open $::env(SEQ_WCS_JSON) w]
+  foreach c [get_clocks wcs_*] {
+    foreach dly {max min} {
+      report_checks -path_group [get_name $c] -path_delay $dly -format json -group_path_count 40 \
+        -endpoint_path_count 4 >> $::env(SEQ_WCS_JSON)
     }
   }
 } elseif { $mode == "power" } {
