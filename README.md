@@ -104,11 +104,10 @@ Macro area estimate, against 33,000 um2 (half the flip-flop line buffer's placed
 drawn columns 25,030 um2; 80 wordline drivers and 8 WCS drivers about 2,200 um2 (8 devices each at
 the 1.5 um row pitch, not drawn); control buffers about 200 um2; the reference about 4,100 um2
 (the 12 pF decap 1,536 um2 of gate, the OTA's 45/7 mirror and 15/5 pair about 800 um2 of gate,
-141 res_high_po units and the 134-device trim tree); the sequencer about 3,500 um2 (Yosys: 84
-flip-flops and 16 gates, at about 28 um2 a flip-flop with its mux in sky130_fd_sc_hd and 70 %
-placement density; no flow yet). In all about 35,000 um2: about 6 % over, an estimate that
-stands in `signoff/pending` (macro_area) until the drivers, reference and sequencer are placed;
-the decap is the largest single item after the columns.
+141 res_high_po units and the 134-device trim tree); the sequencer routed by the flow bench, a
+die of 6,711 um2 (3,314 um2 of cells at 55 % utilization). In all about 38,200 um2: about 16 %
+over, an estimate that stands in `signoff/pending` (macro_area) until the drivers and the
+reference are placed; the decap is the largest single item after the columns and the sequencer.
 
 ![read-write slot](doc/slot.png)
 
