@@ -4,7 +4,9 @@
 Compiles rtl/seq.sv of this tree into the run folder (review R14), writes benches/macro.sp with
 its includes inlined after the sign-off header (corner, models, the listed cells and their
 extractions), at the clock of $SIGNOFF_FCLK (the stretch row's 250 MHz) or the deck's 200 MHz,
-runs ngspice and prints the figures of benches/macro_post.py from the waveform it wrote.
+with .param seq_temp from the header's temperature (the sequencer's clock-to-out at this corner,
+cells/levels/seq_delays.spice), runs ngspice and prints the figures of benches/macro_post.py from
+the waveform it wrote.
 """
 import os
 import re
@@ -30,7 +32,7 @@ def main():
     deck = ngrun.tight(BENCH, deck, "macro.sp")  # `make tight` (R28): tight settings under SIGNOFF_TIGHT=1
     title, body = deck.split("\n", 1)
     t0 = time.time()
-    ngrun.run(BENCH, title + "\n" + ngrun.header() + body, "macro", timeout=55 * 60)
+    ngrun.run(BENCH, ngrun.seq_temp(BENCH, title + "\n" + ngrun.header() + body), "macro", timeout=55 * 60)
     print("sim_minutes = %.1f" % ((time.time() - t0) / 60))
     macro_post.main()
 

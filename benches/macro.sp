@@ -12,10 +12,9 @@ poplar-line macro bench: exact one-line delay on transistors
 .param fclk=200e6
 .param tp={1/fclk}
 .param th={0.45*tp}
-* every sequencer output leaves its flop 0.95 ns after the edge: WD's clock-to-out at ss that
-* architecture.md ("Schedule") budgets, taken at every corner (no routed sequencer yet); a
-* longer clock-to-out only shortens the latch write and the RD setup (see doc/design_review.rst).
-.param tcq=0.95n
+* every sequencer output leaves its edge after its group's clock-to-out in the routed sequencer
+* at this corner (flow/seq_timing.spice, chosen by cells/levels/seq_delays.spice from vdd and
+* seq_temp, which benches/macro.py sets from the header's temperature)
 * the static trim code (TRIM[4:0]) and the level a written one leaves on a storage node
 .param code=16
 .param sn_one={vdd-0.8}
@@ -26,6 +25,8 @@ poplar-line macro bench: exact one-line delay on transistors
 * ngspice's own default of 7: 0.6 of the time points; against the run at 1, every figure within
 * 7.4 % at the five corners at 200 and 250 MHz, bit and latch errors equal (note 41)
 .option xtrtol=7
+.include $ROOT/flow/seq_timing.spice
+.include $ROOT/cells/levels/seq_delays.spice
 .include $ROOT/cells/levels/seq_cosim.spice
 .include $ROOT/cells/levels/column.spice
 .include $ROOT/cells/levels/sense_ref.spice

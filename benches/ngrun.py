@@ -86,6 +86,16 @@ def header(vdd=None, temp=None):
     return h + "\n.include " + os.environ["SIGNOFF_NETLIST"] + "\n"
 
 
+def seq_temp(bench, deck):
+    """DECK with its temperature as .param seq_temp (cells/levels/seq_delays.spice chooses the
+    sequencer's clock-to-out by it), from the .temp line of its sign-off header; exits 1 when
+    the deck has no single .temp line."""
+    temps = re.findall(r"(?m)^\.temp\s+(\S+)\s*$", deck)
+    if len(temps) != 1:
+        fail(bench, "the deck has %d .temp lines, not one: no temperature for seq_temp" % len(temps))
+    return re.sub(r"(?m)^(\.temp\s+\S+\s*)$", r"\1\n.param seq_temp=%s" % temps[0], deck, count=1)
+
+
 def compile_seq(bench):
     """rtl/seq.sv of this tree compiled into the run folder (review R14); returns the file's
     path relative to the run folder, for d_cosim's sim_args (ngspice lowers a path's case)."""

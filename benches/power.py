@@ -19,12 +19,12 @@ macro bench), so that the reads of the run carry random data too. 4 pre-roll cyc
 Each supply's current is averaged over the 40 measured cycles only (not the reset or the
 pre-roll). Prints:
   col_mw      column periphery of the 80 columns (VDD_COL)
-  wl_mw       80 wordline drivers and 8 WCS gates (VDD_WL)
+  wl_mw       80 wordline drivers and 8 WCS buffers (VDD_WL)
   ctl_mw      every control-line and bus buffer: ctl_lines_mw + wd_bus_mw + clk_en_mw
   ref_mw      ladder, follower and its 10 uA bias (VDD_REF)
   transistor_mw   col_mw + wl_mw + ctl_mw + ref_mw
   ctl_lines_mw    PRE_N, SAE, RCS buffers (VDD_CTL); wd_bus_mw  WD buffers (VDD_WD);
-  clk_en_mw       REN, WEN and CLK-to-WCS buffers (VDD_CLK), which macro.py does not have
+  clk_en_mw       REN and WEN buffers (VDD_CLK), which macro.py does not have
   dout_toggles, rd_toggles, wbl_toggles   transitions in the measured cycles (data moved)
   read_errors, reads_checked     DOUT bits after edges 160..199 against the preloaded pixels
                                  (40 pixels: all ten bits of all 4 words of both halves, so
@@ -55,7 +55,6 @@ import ngrun  # noqa: E402
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 FCLK = 200e6
 TP = 1.0 / FCLK
-TCQ = 0.95e-9            # sequencer clock-to-out, as benches/macro.sp
 CODE = 16                # static trim code, as benches/macro.sp
 SEED = 20240601
 ROWS = 6
@@ -99,14 +98,15 @@ def deck(new, old):
     lines = ["poplar-line power bench: 80 columns, drivers and reference at 200 MHz, random data"]
     lines.append(open(os.environ["SIGNOFF_HEADER"]).read())
     lines.append(".include " + os.environ["SIGNOFF_NETLIST"])
-    lines.append(".param tp=%g\n.param th={0.45*tp}\n.param tcq=%g\n.param code=%d\n.param sn_one={vdd-0.8}"
-                 % (TP, TCQ, CODE))
+    lines.append(".param tp=%g\n.param th={0.45*tp}\n.param code=%d\n.param sn_one={vdd-0.8}" % (TP, CODE))
     lines.append("* KLU: the netlist is large and has no .noise")
     lines.append(".option klu")
     lines.append("* XSPICE's step control at xtrtol=7, as the macro deck (note 41); `--at tight=1` drops it (note 95)")
     lines.append(".option xtrtol=7")
     # d_cosim loads ./seq, rtl/seq.sv compiled in the run folder (review R14)
-    body = inline(".include $ROOT/cells/levels/seq_cosim.spice\n.include $ROOT/cells/levels/sense_ref.spice\n"
+    # the sequencer's clock-to-out at this corner (cells/levels/seq_delays.spice, by vdd and seq_temp)
+    body = inline(".include $ROOT/flow/seq_timing.spice\n.include $ROOT/cells/levels/seq_delays.spice\n"
+                  ".include $ROOT/cells/levels/seq_cosim.spice\n.include $ROOT/cells/levels/sense_ref.spice\n"
                   ".include $ROOT/cells/levels/power.spice")
     if 'sim_args=["./seq"]' not in body:
         fail("cells/levels/seq_cosim.spice does not load ./seq from the run folder")
@@ -197,6 +197,7 @@ def main():
     rng = np.random.Generator(np.random.PCG64(SEED))
     new, old = stimulus(rng)
     text, wave = deck(new, old)
+    text = ngrun.seq_temp("power", text)  # the sequencer's clock-to-out at the header's temperature
     text = ngrun.tight("power", text, "power.py")  # `--at tight=1` (R28): without xtrtol
     # the routed sequencer's power first: the flow in this run folder, nothing reused
     try:

@@ -12,10 +12,11 @@ poplar-line startup bench: power-up with RST_N low, VREF settling, no early writ
 * finds at tt; cvref stands for the 80 StrongARM inputs and the VREF wiring (0.4 pF, an estimate
 * beside the 12 pF decap: ref_ac's VREF wiring is 80 fF, an input a few fF).
 * vref_err_mv = |VREF - TAP| at the first SAE rise after the release (half E's read of row 0 in the
-* pre-roll, edge 157 + tcq): TAP is the ladder's tap of the code, VREF's value.
+* pre-roll, edge 157 + SAE's clock-to-out): TAP is the ladder's tap of the code, VREF's value.
 * vref_settle_us: the last time |VREF - TAP| crossed 5 mV.
 * Sequencer: rtl/seq.sv through d_cosim (seq_cosim, compiled into the run folder by
-* benches/startup.py), every output 0.95 ns after its edge. Its WSEL and WEN drive the 40 write
+* benches/startup.py), each output its group's clock-to-out at the corner after its edge
+* (cells/levels/seq_delays.spice; benches/startup.py sets seq_temp). Its WSEL and WEN drive the 40 write
 * wordline drivers (wl_driver) of both halves, each into 66 fF (wl_driver.spice's load estimate).
 * early_wwl: write wordlines whose peak, from t = 0 to E4 of the half's first collected row (edge
 * 164 for half E's row 0, 168 for half O's row 1), is above VDD/2. first_writes: of WWL0_E after
@@ -27,7 +28,6 @@ poplar-line startup bench: power-up with RST_N low, VREF settling, no early writ
 * datasheet asks for CLK running while VDD comes up with RST_N low.
 .param tp=5n
 .param th={0.45*tp}
-.param tcq=0.95n
 .param nrel=4000
 .param nck=40
 .param trel={(nrel+0.3)*tp}
@@ -35,8 +35,9 @@ poplar-line startup bench: power-up with RST_N low, VREF settling, no early writ
 .param cwwl=66f
 .csparam tpc={tp}
 .csparam trelc={trel}
-.csparam tcqc={tcq}
 .csparam vddc={vdd}
+.include $ROOT/flow/seq_timing.spice
+.include $ROOT/cells/levels/seq_delays.spice
 .include $ROOT/cells/levels/seq_cosim.spice
 .include $ROOT/cells/levels/sense_ref.spice
 Vdd VDD 0 PWL(0 0 100n {vdd})
@@ -54,12 +55,12 @@ Xseq CLK RST_N 0 0 WD9 DOUT9 PRE_N_E REN_E SAE_E WEN_E RSEL0_E RSEL1_E
 + RSEL2_E RSEL3_E RSEL4_E RSEL5_E RSEL6_E RSEL7_E RSEL8_E RSEL9_E RSEL10_E RSEL11_E RSEL12_E RSEL13_E
 + RSEL14_E RSEL15_E RSEL16_E RSEL17_E RSEL18_E RSEL19_E WSEL0_E WSEL1_E WSEL2_E WSEL3_E WSEL4_E WSEL5_E
 + WSEL6_E WSEL7_E WSEL8_E WSEL9_E WSEL10_E WSEL11_E WSEL12_E WSEL13_E WSEL14_E WSEL15_E WSEL16_E WSEL17_E
-+ WSEL18_E WSEL19_E RCS0_E RCS1_E RCS2_E RCS3_E WSW0_E WSW1_E WSW2_E WSW3_E PRE_N_O REN_O
++ WSEL18_E WSEL19_E RCS0_E RCS1_E RCS2_E RCS3_E WCS0_E WCS1_E WCS2_E WCS3_E PRE_N_O REN_O
 + SAE_O WEN_O RSEL0_O RSEL1_O RSEL2_O RSEL3_O RSEL4_O RSEL5_O RSEL6_O RSEL7_O RSEL8_O RSEL9_O
 + RSEL10_O RSEL11_O RSEL12_O RSEL13_O RSEL14_O RSEL15_O RSEL16_O RSEL17_O RSEL18_O RSEL19_O WSEL0_O WSEL1_O
 + WSEL2_O WSEL3_O WSEL4_O WSEL5_O WSEL6_O WSEL7_O WSEL8_O WSEL9_O WSEL10_O WSEL11_O WSEL12_O WSEL13_O
-+ WSEL14_O WSEL15_O WSEL16_O WSEL17_O WSEL18_O WSEL19_O RCS0_O RCS1_O RCS2_O RCS3_O WSW0_O WSW1_O
-+ WSW2_O WSW3_O VDD 0
++ WSEL14_O WSEL15_O WSEL16_O WSEL17_O WSEL18_O WSEL19_O RCS0_O RCS1_O RCS2_O RCS3_O WCS0_O WCS1_O
++ WCS2_O WCS3_O VDD 0
 + seq_cosim
 * write wordline drivers, half E
 Xwwl0_E WSEL0_E WEN_E WWL0_E VDD 0 wl_driver

@@ -8,7 +8,9 @@ four bit-9 columns (one per word, word 3 the critical column at the far end) wit
 cells as transistors, the other 36 columns' StrongARMs on VREF and SAE (40 a half, reviews R4 and
 R10) as one load copy of nine a word (strongarm_x9, review R24), their inputs copying the RBL of
 their word's bit-9 column, and the rest of those columns as gate loads on PRE_N, RCS and WCS
-(tables/out/loads.txt).
+(tables/out/loads.txt). Every sequencer output (seq_cosim) drives a transistor input: WD9, PRE_N,
+SAE and RCS through ctl_buf, the wordlines through wl_driver (select and enable), WCS (made in the
+sequencer's cells, WSEL_W AND CLK) through a wl_driver whose EN is tied high.
 """
 import os
 
@@ -31,7 +33,7 @@ def main():
     for h in "EO":
         seqports += ["s_PRE_N_" + h, "s_REN_" + h, "s_SAE_" + h, "s_WEN_" + h]
         seqports += ["s_RSEL%d_%s" % (i, h) for i in range(20)] + ["s_WSEL%d_%s" % (i, h) for i in range(20)]
-        seqports += ["s_RCS%d_%s" % (i, h) for i in range(4)] + ["s_WSW%d_%s" % (i, h) for i in range(4)]
+        seqports += ["s_RCS%d_%s" % (i, h) for i in range(4)] + ["s_WCS%d_%s" % (i, h) for i in range(4)]
     seqports += ["VDD", "VSS"]
     w("Xseq " + " ".join(seqports[:12]))
     for i in range(12, len(seqports), 12):
@@ -50,8 +52,9 @@ def main():
         w(f"* ---------------- half {h} ----------------")
         for sig in ["PRE_N", "SAE"] + ["RCS%d" % i for i in range(4)]:
             w(f"Xb{sig}_{h} s_{sig}_{h} {sig}_{h} VDD VSS ctl_buf")
+        # WCS from the sequencer's gated output, buffered onto its line by a wl_driver (EN high)
         for i in range(4):
-            w(f"Xwcs{i}_{h} s_WSW{i}_{h} CLK WCS{i}_{h} VDD VSS wl_driver")
+            w(f"Xwcs{i}_{h} s_WCS{i}_{h} VDD WCS{i}_{h} VDD VSS wl_driver")
         # lumped gate loads of the 36 other columns on RCS and WCS, and their wire (one drawn
         # column's each; an RCS or WCS line crosses all 39 columns but its own drawn one); their
         # precharge devices are load copies on PRE_N (below)

@@ -20,16 +20,16 @@ row 4 from edge 200). The other 14 rows' cells are loads:
 All 80 wordline drivers with the wordline RC ladder of macro.py (10 segments). Every control line
 and bus has its transistor driver (review R9), and the sequencer's bridges drive only transistor
 inputs: ctl_buf for PRE_N, SAE, RCS[w] of each half and for the ten WD[b] buses; wl_driver
-(WSW AND CLK) for the eight WCS lines; RD[b] driven only by its 8 rd_drivers. Beyond macro.py,
-REN and WEN of each half (20 wl_driver EN gates each) get a ctl_buf, and CLK reaches the eight
-WCS gates through a ctl_buf: macro.py drives those lines from the bridge and the clock source,
-whose charge no supply would count here.
+(EN tied high) buffering the sequencer's eight WCS outputs (WSEL_W AND CLK, gated in the
+sequencer's cells: their power is in sequencer_mw); RD[b] driven only by its 8 rd_drivers.
+Beyond macro.py, REN and WEN of each half (20 wl_driver EN gates each) get a ctl_buf: macro.py
+drives those lines from the bridge, whose charge no supply would count here.
 Supplies, one per block group, so that the bench prints each block's share:
   VDD_COL  column periphery of the 80 columns (cells have no supply pin)
-  VDD_WL   80 wordline drivers and the 8 WCS gates
+  VDD_WL   80 wordline drivers and the 8 WCS buffers
   VDD_CTL  PRE_N, SAE and RCS[w] buffers of both halves
   VDD_WD   the ten WD[b] bus buffers
-  VDD_CLK  the buffers beyond macro.py: REN and WEN of both halves, CLK to the WCS gates
+  VDD_CLK  the buffers beyond macro.py: REN and WEN of both halves
   VDD_REF  ladder, follower and the 10 uA bias (the bench feeds IBIAS from VDD_REF)
 The sequencer's bridges are levels set by {vdd} and draw nothing.
 Nothing that switches differently is merged: every column is its own instance.
@@ -103,15 +103,13 @@ def main():
     for h in "EO":
         seqports += ["s_PRE_N_" + h, "s_REN_" + h, "s_SAE_" + h, "s_WEN_" + h]
         seqports += ["s_RSEL%d_%s" % (i, h) for i in range(20)] + ["s_WSEL%d_%s" % (i, h) for i in range(20)]
-        seqports += ["s_RCS%d_%s" % (i, h) for i in range(4)] + ["s_WSW%d_%s" % (i, h) for i in range(4)]
+        seqports += ["s_RCS%d_%s" % (i, h) for i in range(4)] + ["s_WCS%d_%s" % (i, h) for i in range(4)]
     seqports += ["VDD_CTL", "VSS"]
     out += wrap("Xseq ", seqports)
     w("+ seq_cosim10")
     w("* sense reference; VREF wire to each half (about 150 um, 150 ohm, 25 fF), as macro.py")
     w("Xref T0 T1 T2 T3 T4 IBIAS VREF VDD_REF VSS sense_ref")
     w("Rvref_e VREF VREF_E 150\nCvref_e VREF_E VSS 12f\nRvref_o VREF VREF_O 150\nCvref_o VREF_O VSS 12f")
-    w("* CLK to the eight WCS gates of both halves through a buffer (200 um of wire, 30 fF)")
-    w("Xbclk CLK CLKI VDD_CLK VSS ctl_buf\nCclki CLKI VSS 30f")
     w("* WD[b] from the input register through its buffer, over both halves (200 um: 200 ohm, 30 fF);")
     w("* RD[b]: 8 tri-state drivers (4 words x 2 halves) to the output register (200 um, 30 fF)")
     for b in range(10):
@@ -128,7 +126,7 @@ def main():
             w(f"Xb{sig}_{h} s_{sig}_{h} {sig}_{h} VDD_CLK VSS ctl_buf")
             w(f"Cw{sig}_{h} {sig}_{h} VSS {50 * C_PER_UM:.4g}")
         for i in range(4):
-            w(f"Xwcs{i}_{h} s_WSW{i}_{h} CLKI WCS{i}_{h} VDD_WL VSS wl_driver")
+            w(f"Xwcs{i}_{h} s_WCS{i}_{h} VDD_WL WCS{i}_{h} VDD_WL VSS wl_driver")
             w(f"CwWCS{i}_{h} WCS{i}_{h} VSS {cw:.4g}")
         # wordlines: driver at column 0, 10 segments (one per bit group of 4 columns); rows
         # 0..5 carry their cells as transistors, the other rows their gate loads
