@@ -9,11 +9,12 @@ poplar-line cell bench: one column's gain cells, write one and zero, hold, read
 *   MW's leakage from a high WBL. Off currents are tens of pA even at ff 85 C, so most of this
 *   RBL's fall is the selected cell's node X sharing its charge with RBL as RWL0 rises.
 * Drives as the column benches (benches/retention.sp, review R25): each WBL from its data latch
-*   (wbl_latch; WD through ctl_buf and the macro's WD wire, WCS through wl_driver from WSW and
-*   CLK), the wordlines through wl_driver and the critical column's wire RC, RBL precharged by
-*   rbl_precharge from PRE_N through ctl_buf (cells/levels/drives.spice, lines of a half with two
-*   columns held, _d2). Ideal sources only at the macro's ports and at the sequencer's flop
-*   outputs, TQ after their edge (edge k at k*tp).
+*   (wbl_latch; WD through ctl_buf and the macro's WD wire, WCS through wl_driver with EN high
+*   from the sequencer's WCS), the wordlines through wl_driver and the critical column's wire RC,
+*   RBL precharged by rbl_precharge from PRE_N through ctl_buf (cells/levels/drives.spice, lines
+*   of a half with two columns held, _d2). Ideal sources only at the macro's ports and at the
+*   sequencer's outputs, each its group's clock-to-out at this corner after its edge (tq_*, as
+*   benches/retention.sp; edge k at k*tp).
 * RBL load besides the 20 cells and the precharge: a StrongARM's input (SAE held low) and
 *   crbl, the drawn column's RBL wire (8.71 fF, its extraction).
 * Timing: the data latches take the rows 1..19 level in cycle 1, rows 1..19 written from edge 2
@@ -26,41 +27,47 @@ poplar-line cell bench: one column's gain cells, write one and zero, hold, read
 .param th={0.45*tp}
 .param thold=0.76u
 .param crbl=8.71f
-.param tcq=0.95n
-.param tq={tcq+10p}
+* the sequencer's clock-to-out at this deck's supply and temperature: seq_temp is set from $temp
+* in the control section (alterparam, reset) before any analysis
+.include $ROOT/flow/seq_timing.spice
+.include $ROOT/cells/levels/seq_delays.spice
+.param seq_temp=-999
+.param tq_wd={seq_d_wd+10p}
+.param tq_p={seq_d_pulse+10p}
+.param tq_s={seq_d_sel+10p}
+.param tq_cr={seq_d_wcsr+10p}
+.param tq_cf={seq_d_wcsf+10p}
 .param tw={12*tp}
 .param tr={tw+thold}
 .csparam thold={thold}
 .csparam tw={tw}
 .csparam tp={tp}
-.csparam tq={tq}
+.csparam tq={tq_p}
 .csparam vddc={vdd}
 .include $ROOT/cells/levels/drives.spice
 
 Vdd VDD 0 {vdd}
-* CLK as the macro's, through the writes (12 cycles)
-Vclk CLK 0 pulse(0 {vdd} {tp-15p} 30p 30p {th-30p} {tp} 12)
 * sequencer flop outputs
 * data: A takes 1 in cycle 6 only, B 0 in cycle 6 only
-Vswda S_WDA 0 pwl(0 0 {6*tp+tq} 0 {6*tp+tq+30p} {vdd} {7*tp+tq} {vdd} {7*tp+tq+30p} 0)
-Vswdb S_WDB 0 pwl(0 {vdd} {6*tp+tq} {vdd} {6*tp+tq+30p} 0 {7*tp+tq} 0 {7*tp+tq+30p} {vdd})
-* falling-edge word select: WCS = WSW and CLK in cycles 1, 6 and 11
-Vswsw S_WSW 0 pwl(0 0 {th+tq} 0 {th+tq+30p} {vdd} {tp+th+tq} {vdd} {tp+th+tq+30p} 0
-+ {5*tp+th+tq} 0 {5*tp+th+tq+30p} {vdd} {6*tp+th+tq} {vdd} {6*tp+th+tq+30p} 0
-+ {10*tp+th+tq} 0 {10*tp+th+tq+30p} {vdd} {11*tp+th+tq} {vdd} {11*tp+th+tq+30p} 0)
+Vswda S_WDA 0 pwl(0 0 {6*tp+tq_wd} 0 {6*tp+tq_wd+30p} {vdd} {7*tp+tq_wd} {vdd} {7*tp+tq_wd+30p} 0)
+Vswdb S_WDB 0 pwl(0 {vdd} {6*tp+tq_wd} {vdd} {6*tp+tq_wd+30p} 0 {7*tp+tq_wd} 0 {7*tp+tq_wd+30p} {vdd})
+* WCS (WSEL_W AND CLK): the high phase of cycles 1, 6 and 11
+Vswcs S_WCS 0 pwl(0 0 {tp+tq_cr} 0 {tp+tq_cr+30p} {vdd} {tp+th+tq_cf} {vdd} {tp+th+tq_cf+30p} 0
++ {6*tp+tq_cr} 0 {6*tp+tq_cr+30p} {vdd} {6*tp+th+tq_cf} {vdd} {6*tp+th+tq_cf+30p} 0
++ {11*tp+tq_cr} 0 {11*tp+tq_cr+30p} {vdd} {11*tp+th+tq_cf} {vdd} {11*tp+th+tq_cf+30p} 0)
 * write wordlines: WEN from edge 2 to 5 (rows 1..19) and 7 to 10 (row 0)
-Vswen S_WEN 0 pwl(0 0 {2*tp+tq} 0 {2*tp+tq+30p} {vdd} {5*tp+tq} {vdd} {5*tp+tq+30p} 0
-+ {7*tp+tq} 0 {7*tp+tq+30p} {vdd} {10*tp+tq} {vdd} {10*tp+tq+30p} 0)
-Vswselu S_WSELU 0 pwl(0 0 {tp+tq} 0 {tp+tq+30p} {vdd} {6*tp+tq} {vdd} {6*tp+tq+30p} 0)
-Vswsel0 S_WSEL0 0 pwl(0 0 {6*tp+tq} 0 {6*tp+tq+30p} {vdd} {11*tp+tq} {vdd} {11*tp+tq+30p} 0)
+Vswen S_WEN 0 pwl(0 0 {2*tp+tq_p} 0 {2*tp+tq_p+30p} {vdd} {5*tp+tq_p} {vdd} {5*tp+tq_p+30p} 0
++ {7*tp+tq_p} 0 {7*tp+tq_p+30p} {vdd} {10*tp+tq_p} {vdd} {10*tp+tq_p+30p} 0)
+Vswselu S_WSELU 0 pwl(0 0 {tp+tq_s} 0 {tp+tq_s+30p} {vdd} {6*tp+tq_s} {vdd} {6*tp+tq_s+30p} 0)
+Vswsel0 S_WSEL0 0 pwl(0 0 {6*tp+tq_s} 0 {6*tp+tq_s+30p} {vdd} {11*tp+tq_s} {vdd} {11*tp+tq_s+30p} 0)
 * the read: REN and PRE_N from edge tr, row 0 selected from 4 cycles before
-Vsren S_REN 0 pwl(0 0 {tr+tq} 0 {tr+tq+30p} {vdd})
-Vsrsel0 S_RSEL0 0 pwl(0 0 {tr-4*tp+tq} 0 {tr-4*tp+tq+30p} {vdd})
-Vspre S_PRE_N 0 pwl(0 0 {tr+tq} 0 {tr+tq+30p} {vdd})
+Vsren S_REN 0 pwl(0 0 {tr+tq_p} 0 {tr+tq_p+30p} {vdd})
+Vsrsel0 S_RSEL0 0 pwl(0 0 {tr-4*tp+tq_s} 0 {tr-4*tp+tq_s+30p} {vdd})
+Vspre S_PRE_N 0 pwl(0 0 {tr+tq_p} 0 {tr+tq_p+30p} {vdd})
 * drivers and lines
 Xwda S_WDA WDA VDD 0 wd_line_d1
 Xwdb S_WDB WDB VDD 0 wd_line_d1
-Xwcs S_WSW CLK WCS VDD 0 wcs_line_d2
+Xwcs S_WCS VDD WCS VDD 0 wcs_line_d2
 Xwwl0 S_WSEL0 S_WEN WWL0 VDD 0 wwl_line_d2
 Xwwlu S_WSELU S_WEN WWLU VDD 0 wwl_rows19_d2
 Xrwl0 S_RSEL0 S_REN RWL0 VDD 0 rwl_line_d2
@@ -124,6 +131,9 @@ Xb19 WWLU WBLB RWLU RBLB 0 gc3t
 .ic v(WBLA)=0 v(WBLB)=0 v(xwda.wbl)=0 v(xwdb.wbl)=0
 
 .control
+* the sequencer's clock-to-out at this temperature (cells/levels/seq_delays.spice)
+alterparam seq_temp = $temp
+reset
 set num_threads=1
 save v(xa0.sn) v(xb0.sn) v(rbla) v(rblb) v(rwl0)
 let tr = tw + thold

@@ -11,8 +11,9 @@ poplar-line neighbour coupling: the middle of three drawn columns read between o
 * WBL copy column_x3's (the middle's WBL; in a read run their cell 0 is preloaded with the
 * middle's level); every line through the IP's own drivers with the macro's wire, the lines of
 * a half with three drawn columns (cells/levels/drives.spice, suffix _d3); ideal sources only
-* at the macro's ports and the sequencer's flop outputs, TQ after their edge.
-* Schedule of a read run (WONLY = 0; edge k at k*tp, the flop outputs TQ later):
+* at the macro's ports and the sequencer's outputs, each its group's clock-to-out at this corner
+* after its edge (tq_*, as benches/retention.sp).
+* Schedule of a read run (WONLY = 0; edge k at k*tp, the sequencer's outputs later):
 *   t = 0        cell 0 preloaded: the middle at its written level with WBL opposite, the
 *                neighbours at theirs with WBL equal; WBL opposite the middle's bit throughout,
 *                so cell 0 holds 10 cycles longer than in retention.sp (from 0, not edge 10)
@@ -41,11 +42,19 @@ poplar-line neighbour coupling: the middle of three drawn columns read between o
 .param vnb={vdd*(1-bit)}
 * WD in cycle 6: BIT in a write run, the opposite in a read run
 .param vw={wonly*vb+(1-wonly)*vnb}
-.param tcq=0.95n
-.param tq={tcq+10p}
+* the sequencer's clock-to-out at this deck's supply and temperature: seq_temp is set from $temp
+* in the control section (alterparam, reset) before any analysis
+.include $ROOT/flow/seq_timing.spice
+.include $ROOT/cells/levels/seq_delays.spice
+.param seq_temp=-999
+.param tq_wd={seq_d_wd+10p}
+.param tq_p={seq_d_pulse+10p}
+.param tq_s={seq_d_sel+10p}
+.param tq_cr={seq_d_wcsr+10p}
+.param tq_cf={seq_d_wcsf+10p}
 .csparam tr={tr}
 .csparam tp={tp}
-.csparam tq={tq}
+.csparam tq={tq_p}
 .csparam bit={bit}
 .csparam wonly={wonly}
 .csparam vdd_v={vdd}
@@ -56,11 +65,11 @@ poplar-line neighbour coupling: the middle of three drawn columns read between o
 .include $ROOT/cells/levels/drives.spice
 * time step of the read run (note 42): up to 2 ns in the quiet hold, a breakpoint every 50 ps
 * over the other half's sense and over this one to the run's end (these sources' corners)
-Vgrid GRID 0 pulse(0 1m {tr-3*tp+tq-100p} 50p 50p 50p 200p 31)
+Vgrid GRID 0 pulse(0 1m {tr-3*tp+tq_p-100p} 50p 50p 50p 200p 31)
 Rgrid GRID 0 1meg
-Vgrid2 GRID2 0 pulse(0 1m {tr+tp+tq-100p} 50p 50p 50p 200p 38)
+Vgrid2 GRID2 0 pulse(0 1m {tr+tp+tq_p-100p} 50p 50p 50p 200p 38)
 Rgrid2 GRID2 0 1meg
-Vgrid3 GRID3 0 pulse(0 1m {tr+tq-100p} 50p 50p 50p 200p 6)
+Vgrid3 GRID3 0 pulse(0 1m {tr+tq_p-100p} 50p 50p 50p 200p 6)
 Rgrid3 GRID3 0 1meg
 * ports
 VDD VDD 0 {vdd}
@@ -70,8 +79,6 @@ Vt2 T2 0 {vdd*(floor(code/4)-2*floor(code/8))}
 Vt3 T3 0 {vdd*(floor(code/8)-2*floor(code/16))}
 Vt4 T4 0 {vdd*floor(code/16)}
 Ib VDD IBIAS 10u
-* CLK as the macro's, through the writes (12 cycles)
-Vclk CLK 0 pulse(0 {vdd} {tp-15p} 30p 30p {th-30p} {tp} 12)
 Xref T0 T1 T2 T3 T4 IBIAS VREF VDD 0 sense_ref
 * VREF feed to each half, as the macro
 Rvref_e VREF VREF_E 150
@@ -82,30 +89,30 @@ Cvref_o VREF_O 0 12f
 Xvw_o VREF_O 0 vref_wire_d0
 * sequencer flop outputs
 * data: WD takes VW during cycle 6 only
-Vswd S_WD 0 pwl(0 {vnb} {6*tp+tq} {vnb} {6*tp+tq+30p} {vw} {7*tp+tq} {vw} {7*tp+tq+30p} {vnb})
-* falling-edge word select: WCS = WSW and CLK in cycles 1, 6 and 11
-Vswsw S_WSW 0 pwl(0 0 {th+tq} 0 {th+tq+30p} {vdd} {tp+th+tq} {vdd} {tp+th+tq+30p} 0
-+ {5*tp+th+tq} 0 {5*tp+th+tq+30p} {vdd} {6*tp+th+tq} {vdd} {6*tp+th+tq+30p} 0
-+ {10*tp+th+tq} 0 {10*tp+th+tq+30p} {vdd} {11*tp+th+tq} {vdd} {11*tp+th+tq+30p} 0)
+Vswd S_WD 0 pwl(0 {vnb} {6*tp+tq_wd} {vnb} {6*tp+tq_wd+30p} {vw} {7*tp+tq_wd} {vw} {7*tp+tq_wd+30p} {vnb})
+* WCS (WSEL_W AND CLK): the high phase of cycles 1, 6 and 11
+Vswcs S_WCS 0 pwl(0 0 {tp+tq_cr} 0 {tp+tq_cr+30p} {vdd} {tp+th+tq_cf} {vdd} {tp+th+tq_cf+30p} 0
++ {6*tp+tq_cr} 0 {6*tp+tq_cr+30p} {vdd} {6*tp+th+tq_cf} {vdd} {6*tp+th+tq_cf+30p} 0
++ {11*tp+tq_cr} 0 {11*tp+tq_cr+30p} {vdd} {11*tp+th+tq_cf} {vdd} {11*tp+th+tq_cf+30p} 0)
 * write wordlines: WEN from edge 2 to 5 (rows 1..19) and 7 to 10 (row 0, selected in a write run)
-Vswen S_WEN 0 pwl(0 0 {2*tp+tq} 0 {2*tp+tq+30p} {vdd} {5*tp+tq} {vdd} {5*tp+tq+30p} 0
-+ {7*tp+tq} 0 {7*tp+tq+30p} {vdd} {10*tp+tq} {vdd} {10*tp+tq+30p} 0)
-Vswselx S_WSELX 0 pwl(0 0 {tp+tq} 0 {tp+tq+30p} {vdd} {6*tp+tq} {vdd} {6*tp+tq+30p} 0)
-Vswsel0 S_WSEL0 0 pwl(0 0 {6*tp+tq} 0 {6*tp+tq+30p} {vdd*wonly} {11*tp+tq} {vdd*wonly} {11*tp+tq+30p} 0)
+Vswen S_WEN 0 pwl(0 0 {2*tp+tq_p} 0 {2*tp+tq_p+30p} {vdd} {5*tp+tq_p} {vdd} {5*tp+tq_p+30p} 0
++ {7*tp+tq_p} 0 {7*tp+tq_p+30p} {vdd} {10*tp+tq_p} {vdd} {10*tp+tq_p+30p} 0)
+Vswselx S_WSELX 0 pwl(0 0 {tp+tq_s} 0 {tp+tq_s+30p} {vdd} {6*tp+tq_s} {vdd} {6*tp+tq_s+30p} 0)
+Vswsel0 S_WSEL0 0 pwl(0 0 {6*tp+tq_s} 0 {6*tp+tq_s+30p} {vdd*wonly} {11*tp+tq_s} {vdd*wonly} {11*tp+tq_s+30p} 0)
 * this half's read: REN and PRE_N from E4 to E6, SAE from E5 to E6, row 0 selected from E0
-Vsren S_REN 0 pwl(0 0 {tr+tq} 0 {tr+tq+30p} {vdd} {tr+2*tp+tq} {vdd} {tr+2*tp+tq+30p} 0)
-Vsrsel0 S_RSEL0 0 pwl(0 0 {tr-4*tp+tq} 0 {tr-4*tp+tq+30p} {vdd})
-Vspre S_PRE_N 0 pwl(0 0 {tr+tq} 0 {tr+tq+30p} {vdd} {tr+2*tp+tq} {vdd} {tr+2*tp+tq+30p} 0)
-Vssae S_SAE 0 pwl(0 0 {tr+tp+tq} 0 {tr+tp+tq+30p} {vdd} {tr+2*tp+tq} {vdd} {tr+2*tp+tq+30p} 0)
+Vsren S_REN 0 pwl(0 0 {tr+tq_p} 0 {tr+tq_p+30p} {vdd} {tr+2*tp+tq_p} {vdd} {tr+2*tp+tq_p+30p} 0)
+Vsrsel0 S_RSEL0 0 pwl(0 0 {tr-4*tp+tq_s} 0 {tr-4*tp+tq_s+30p} {vdd})
+Vspre S_PRE_N 0 pwl(0 0 {tr+tq_p} 0 {tr+tq_p+30p} {vdd} {tr+2*tp+tq_p} {vdd} {tr+2*tp+tq_p+30p} 0)
+Vssae S_SAE 0 pwl(0 0 {tr+tp+tq_p} 0 {tr+tp+tq_p+30p} {vdd} {tr+2*tp+tq_p} {vdd} {tr+2*tp+tq_p+30p} 0)
 * the other half: reads 4 cycles before this half (its next read, 4 cycles after, comes
 * after this run's end)
-Vsreno S_REN_O 0 pwl(0 0 {tr-4*tp+tq} 0 {tr-4*tp+tq+30p} {vdd} {tr-2*tp+tq} {vdd} {tr-2*tp+tq+30p} 0)
-Vsrsel0o S_RSEL0_O 0 pwl(0 0 {tr-8*tp+tq} 0 {tr-8*tp+tq+30p} {vdd})
-Vspreo S_PRE_N_O 0 pwl(0 0 {tr-4*tp+tq} 0 {tr-4*tp+tq+30p} {vdd} {tr-2*tp+tq} {vdd} {tr-2*tp+tq+30p} 0)
-Vssaeo S_SAE_O 0 pwl(0 0 {tr-3*tp+tq} 0 {tr-3*tp+tq+30p} {vdd} {tr-2*tp+tq} {vdd} {tr-2*tp+tq+30p} 0)
+Vsreno S_REN_O 0 pwl(0 0 {tr-4*tp+tq_p} 0 {tr-4*tp+tq_p+30p} {vdd} {tr-2*tp+tq_p} {vdd} {tr-2*tp+tq_p+30p} 0)
+Vsrsel0o S_RSEL0_O 0 pwl(0 0 {tr-8*tp+tq_s} 0 {tr-8*tp+tq_s+30p} {vdd})
+Vspreo S_PRE_N_O 0 pwl(0 0 {tr-4*tp+tq_p} 0 {tr-4*tp+tq_p+30p} {vdd} {tr-2*tp+tq_p} {vdd} {tr-2*tp+tq_p+30p} 0)
+Vssaeo S_SAE_O 0 pwl(0 0 {tr-3*tp+tq_p} 0 {tr-3*tp+tq_p+30p} {vdd} {tr-2*tp+tq_p} {vdd} {tr-2*tp+tq_p+30p} 0)
 * drivers and lines of this half
 Xwd S_WD WD VDD 0 wd_line_d3
-Xwcs S_WSW CLK WCS VDD 0 wcs_line_d3
+Xwcs S_WCS VDD WCS VDD 0 wcs_line_d3
 Xwwl0 S_WSEL0 S_WEN WWL0 VDD 0 wwl_line_d3
 Xwwlx S_WSELX S_WEN WWLO VDD 0 wwl_rows19_d3
 Xrwl0 S_RSEL0 S_REN RWL0 VDD 0 rwl_line_d3
@@ -138,6 +145,9 @@ Xlo PRE_N_O SAE_O VREF_O RWLCO WWLC WBLC VDD 0 sense_col_x40
 * this line)
 *PRELOAD
 .control
+* the sequencer's clock-to-out at this temperature (cells/levels/seq_delays.spice)
+alterparam seq_temp = $temp
+reset
 set num_threads=1
 if wonly gt 0.5
   save v(xnb.xk0.xc0.sn) v(xnb.xk1.xc0.sn) v(xnb.xk2.xc0.sn) v(WBL_1)

@@ -7,11 +7,13 @@ poplar-line column read after a hold: retention bench (and the margin bench's re
 * comes 4 cycles before this one (and 4 after, beyond the run's end). Their RWL, WWL and WBL
 * are copies of this column's (E sources): their gate loads are on the wordline ladders.
 * Drives (review R25, cells/levels/drives.spice): wordlines through wl_driver and the critical
-* column's wire RC, PRE_N, SAE and WD through ctl_buf, WCS through wl_driver from WSW and CLK,
+* column's wire RC, PRE_N, SAE and WD through ctl_buf, WCS through wl_driver (EN high) from the sequencer's WCS,
 * each with the macro's wire and the loads it has beyond this column. Ideal sources stand only
-* at the macro's ports (CLK, VDD, IBIAS, TRIM) and at the sequencer's flop outputs (s_*), which
-* move TQ after their edge (the bridges' 10 ps and the 0.95 ns clock-to-out of benches/macro.sp)
-* with 30 ps edges. Edge k is CLK's rise at k*tp.
+* at the macro's ports (VDD, IBIAS, TRIM) and at the sequencer's outputs (s_*), which move after
+* their edge by the bridges' 10 ps and their group's clock-to-out at this corner (as the macro's
+* bridges, cells/levels/seq_delays.spice: tq_wd WD, tq_p the pulses, tq_s the selects, tq_cr
+* and tq_cf WCS rising and falling) with 30 ps edges. Edge k is CLK's rise at k*tp; CLK itself
+* drives nothing here (WCS is the sequencer's gated output).
 * Schedule:
 *   cycles 1..4  the data latch takes the opposite of BIT (WCS in cycle 1) and rows 1..19 are
 *                written with it (WEN from edge 2 to 5)
@@ -40,11 +42,19 @@ poplar-line column read after a hold: retention bench (and the margin bench's re
 .param tr={10*tp+thold}
 .param vb={vdd*bit}
 .param vnb={vdd*(1-bit)}
-.param tcq=0.95n
-.param tq={tcq+10p}
+* the sequencer's clock-to-out at this deck's supply and temperature: seq_temp is set from $temp
+* in the control section (alterparam, reset) before any analysis
+.include $ROOT/flow/seq_timing.spice
+.include $ROOT/cells/levels/seq_delays.spice
+.param seq_temp=-999
+.param tq_wd={seq_d_wd+10p}
+.param tq_p={seq_d_pulse+10p}
+.param tq_s={seq_d_sel+10p}
+.param tq_cr={seq_d_wcsr+10p}
+.param tq_cf={seq_d_wcsf+10p}
 .csparam tr={tr}
 .csparam tp={tp}
-.csparam tq={tq}
+.csparam tq={tq_p}
 .csparam bit={bit}
 .csparam vdd_v={vdd}
 .include $ROOT/cells/levels/column.spice
@@ -54,13 +64,13 @@ poplar-line column read after a hold: retention bench (and the margin bench's re
 * time step (note 42): the hold is quiet, so the transient may step up to 2 ns there; these
 * sources' corners put a breakpoint every 50 ps over the other half's sense, this read's
 * wordline and precharge edges, this sense to the run's end, and cell 0's WWL fall
-Vgrid GRID 0 pulse(0 1m {tr-3*tp+tq-100p} 50p 50p 50p 200p 31)
+Vgrid GRID 0 pulse(0 1m {tr-3*tp+tq_p-100p} 50p 50p 50p 200p 31)
 Rgrid GRID 0 1meg
-Vgrid2 GRID2 0 pulse(0 1m {tr+tp+tq-100p} 50p 50p 50p 200p 38)
+Vgrid2 GRID2 0 pulse(0 1m {tr+tp+tq_p-100p} 50p 50p 50p 200p 38)
 Rgrid2 GRID2 0 1meg
-Vgrid3 GRID3 0 pulse(0 1m {tr+tq-100p} 50p 50p 50p 200p 6)
+Vgrid3 GRID3 0 pulse(0 1m {tr+tq_p-100p} 50p 50p 50p 200p 6)
 Rgrid3 GRID3 0 1meg
-Vgrid4 GRID4 0 pulse(0 1m {10*tp+tq-100p} 50p 50p 50p 200p 6)
+Vgrid4 GRID4 0 pulse(0 1m {10*tp+tq_p-100p} 50p 50p 50p 200p 6)
 Rgrid4 GRID4 0 1meg
 * ports
 VDD VDD 0 {vdd}
@@ -70,9 +80,6 @@ Vt2 T2 0 {vdd*(floor(code/4)-2*floor(code/8))}
 Vt3 T3 0 {vdd*(floor(code/8)-2*floor(code/16))}
 Vt4 T4 0 {vdd*floor(code/16)}
 Ib VDD IBIAS 10u
-* CLK as the macro's, through the writes (12 cycles); in the hold only WCS's driver sees it,
-* with its select low
-Vclk CLK 0 pulse(0 {vdd} {tp-15p} 30p 30p {th-30p} {tp} 12)
 Xref T0 T1 T2 T3 T4 IBIAS VREF VDD 0 sense_ref
 * VREF feed to each half, as the macro
 Rvref_e VREF VREF_E 150
@@ -83,30 +90,30 @@ Cvref_o VREF_O 0 12f
 Xvw_o VREF_O 0 vref_wire_d0
 * sequencer flop outputs
 * data: WD takes BIT during cycle 6 only
-Vswd S_WD 0 pwl(0 {vnb} {6*tp+tq} {vnb} {6*tp+tq+30p} {vb} {7*tp+tq} {vb} {7*tp+tq+30p} {vnb})
-* falling-edge word select: WCS = WSW and CLK in cycles 1, 6 and 11
-Vswsw S_WSW 0 pwl(0 0 {th+tq} 0 {th+tq+30p} {vdd} {tp+th+tq} {vdd} {tp+th+tq+30p} 0
-+ {5*tp+th+tq} 0 {5*tp+th+tq+30p} {vdd} {6*tp+th+tq} {vdd} {6*tp+th+tq+30p} 0
-+ {10*tp+th+tq} 0 {10*tp+th+tq+30p} {vdd} {11*tp+th+tq} {vdd} {11*tp+th+tq+30p} 0)
+Vswd S_WD 0 pwl(0 {vnb} {6*tp+tq_wd} {vnb} {6*tp+tq_wd+30p} {vb} {7*tp+tq_wd} {vb} {7*tp+tq_wd+30p} {vnb})
+* WCS (WSEL_W AND CLK): the high phase of cycles 1, 6 and 11
+Vswcs S_WCS 0 pwl(0 0 {tp+tq_cr} 0 {tp+tq_cr+30p} {vdd} {tp+th+tq_cf} {vdd} {tp+th+tq_cf+30p} 0
++ {6*tp+tq_cr} 0 {6*tp+tq_cr+30p} {vdd} {6*tp+th+tq_cf} {vdd} {6*tp+th+tq_cf+30p} 0
++ {11*tp+tq_cr} 0 {11*tp+tq_cr+30p} {vdd} {11*tp+th+tq_cf} {vdd} {11*tp+th+tq_cf+30p} 0)
 * write wordlines: WEN from edge 2 to 5 (rows 1..19) and 7 to 10 (row 0)
-Vswen S_WEN 0 pwl(0 0 {2*tp+tq} 0 {2*tp+tq+30p} {vdd} {5*tp+tq} {vdd} {5*tp+tq+30p} 0
-+ {7*tp+tq} 0 {7*tp+tq+30p} {vdd} {10*tp+tq} {vdd} {10*tp+tq+30p} 0)
-Vswselx S_WSELX 0 pwl(0 0 {tp+tq} 0 {tp+tq+30p} {vdd} {6*tp+tq} {vdd} {6*tp+tq+30p} 0)
-Vswsel0 S_WSEL0 0 pwl(0 0 {6*tp+tq} 0 {6*tp+tq+30p} {vdd} {11*tp+tq} {vdd} {11*tp+tq+30p} 0)
+Vswen S_WEN 0 pwl(0 0 {2*tp+tq_p} 0 {2*tp+tq_p+30p} {vdd} {5*tp+tq_p} {vdd} {5*tp+tq_p+30p} 0
++ {7*tp+tq_p} 0 {7*tp+tq_p+30p} {vdd} {10*tp+tq_p} {vdd} {10*tp+tq_p+30p} 0)
+Vswselx S_WSELX 0 pwl(0 0 {tp+tq_s} 0 {tp+tq_s+30p} {vdd} {6*tp+tq_s} {vdd} {6*tp+tq_s+30p} 0)
+Vswsel0 S_WSEL0 0 pwl(0 0 {6*tp+tq_s} 0 {6*tp+tq_s+30p} {vdd} {11*tp+tq_s} {vdd} {11*tp+tq_s+30p} 0)
 * this half's read: REN and PRE_N from E4 to E6, SAE from E5 to E6, row 0 selected from E0
-Vsren S_REN 0 pwl(0 0 {tr+tq} 0 {tr+tq+30p} {vdd} {tr+2*tp+tq} {vdd} {tr+2*tp+tq+30p} 0)
-Vsrsel0 S_RSEL0 0 pwl(0 0 {tr-4*tp+tq} 0 {tr-4*tp+tq+30p} {vdd})
-Vspre S_PRE_N 0 pwl(0 0 {tr+tq} 0 {tr+tq+30p} {vdd} {tr+2*tp+tq} {vdd} {tr+2*tp+tq+30p} 0)
-Vssae S_SAE 0 pwl(0 0 {tr+tp+tq} 0 {tr+tp+tq+30p} {vdd} {tr+2*tp+tq} {vdd} {tr+2*tp+tq+30p} 0)
+Vsren S_REN 0 pwl(0 0 {tr+tq_p} 0 {tr+tq_p+30p} {vdd} {tr+2*tp+tq_p} {vdd} {tr+2*tp+tq_p+30p} 0)
+Vsrsel0 S_RSEL0 0 pwl(0 0 {tr-4*tp+tq_s} 0 {tr-4*tp+tq_s+30p} {vdd})
+Vspre S_PRE_N 0 pwl(0 0 {tr+tq_p} 0 {tr+tq_p+30p} {vdd} {tr+2*tp+tq_p} {vdd} {tr+2*tp+tq_p+30p} 0)
+Vssae S_SAE 0 pwl(0 0 {tr+tp+tq_p} 0 {tr+tp+tq_p+30p} {vdd} {tr+2*tp+tq_p} {vdd} {tr+2*tp+tq_p+30p} 0)
 * the other half: reads 4 cycles before this half (its next read, 4 cycles after, comes
 * after this run's end)
-Vsreno S_REN_O 0 pwl(0 0 {tr-4*tp+tq} 0 {tr-4*tp+tq+30p} {vdd} {tr-2*tp+tq} {vdd} {tr-2*tp+tq+30p} 0)
-Vsrsel0o S_RSEL0_O 0 pwl(0 0 {tr-8*tp+tq} 0 {tr-8*tp+tq+30p} {vdd})
-Vspreo S_PRE_N_O 0 pwl(0 0 {tr-4*tp+tq} 0 {tr-4*tp+tq+30p} {vdd} {tr-2*tp+tq} {vdd} {tr-2*tp+tq+30p} 0)
-Vssaeo S_SAE_O 0 pwl(0 0 {tr-3*tp+tq} 0 {tr-3*tp+tq+30p} {vdd} {tr-2*tp+tq} {vdd} {tr-2*tp+tq+30p} 0)
+Vsreno S_REN_O 0 pwl(0 0 {tr-4*tp+tq_p} 0 {tr-4*tp+tq_p+30p} {vdd} {tr-2*tp+tq_p} {vdd} {tr-2*tp+tq_p+30p} 0)
+Vsrsel0o S_RSEL0_O 0 pwl(0 0 {tr-8*tp+tq_s} 0 {tr-8*tp+tq_s+30p} {vdd})
+Vspreo S_PRE_N_O 0 pwl(0 0 {tr-4*tp+tq_p} 0 {tr-4*tp+tq_p+30p} {vdd} {tr-2*tp+tq_p} {vdd} {tr-2*tp+tq_p+30p} 0)
+Vssaeo S_SAE_O 0 pwl(0 0 {tr-3*tp+tq_p} 0 {tr-3*tp+tq_p+30p} {vdd} {tr-2*tp+tq_p} {vdd} {tr-2*tp+tq_p+30p} 0)
 * drivers and lines of this half
 Xwd S_WD WD VDD 0 wd_line_d1
-Xwcs S_WSW CLK WCS VDD 0 wcs_line_d1
+Xwcs S_WCS VDD WCS VDD 0 wcs_line_d1
 Xwwl0 S_WSEL0 S_WEN WWL0 VDD 0 wwl_line_d1
 Xwwlx S_WSELX S_WEN WWLO VDD 0 wwl_rows19_d1
 Xrwl0 S_RSEL0 S_REN RWL0 VDD 0 rwl_line_d1
@@ -140,6 +147,9 @@ Xlo PRE_N_O SAE_O VREF_O RWLCO WWLC WBLC VDD 0 sense_col_x40
 * the other bit-9 columns' data latches (WD's load) at 0
 .ic v(Q)={vnb} v(WBL)=0 v(xwd.wbl)=0
 .control
+* the sequencer's clock-to-out at this temperature (cells/levels/seq_delays.spice)
+alterparam seq_temp = $temp
+reset
 set num_threads=1
 save v(RBL) v(VREF_D) v(Q) v(SAE_E) v(xcol.xc0.sn) i(Vmsae) i(Vmsae1) i(Vmvref) i(Vmvref1)
 + v(RWL0) v(PRE_N) v(WWL0)

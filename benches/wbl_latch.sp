@@ -3,37 +3,52 @@ poplar-line wbl_latch bench: data latch write through WCS, hold while WD moves
 * 20 MW drains; cwire = 8 fF is the WBL wire (about 25 um across 20 cells of about 1.25 um and
 * 15 um through the periphery to the latch, about 40 um of met1 at about 0.2 fF/um; its resistance,
 * about 40 ohm, is left out). Total WBL about 14 fF.
-* CLK 200 MHz, 45 % high phase (2.25 ns). WCS = WSEL AND CLK is taken as the high phase itself with
-* 100 ps edges (no gate delay: a delayed WCS would close later and give more time). WD is an
-* ideal source that changes tcq after every rising edge (50 % point, 150 ps ramp), as the input
-* register's clock-to-out at ss.
+* CLK 200 MHz, 45 % high phase (2.25 ns). Drives as the column benches (review R25,
+* cells/levels/drives.spice, a half's lines with one column held, _d1): WCS through its wl_driver
+* (EN high) with the other columns' enables and wire, from the sequencer's WCS output (WSEL_W AND
+* CLK: the high phase of cycles 1 and 4); WD through ctl_buf, the macro's WD wire and the other
+* bit-9 columns' latches, from the input register. The sequencer's outputs are ideal sources that
+* move after their edge by the bridges' 10 ps and their group's clock-to-out at this corner (as
+* the macro's bridges, cells/levels/seq_delays.spice: WD's latest, WCS rising latest and falling
+* earliest), with 30 ps edges.
 *   edge 1 (5 ns):  WD -> 1, WCS high: write a one.
 *   edge 2 (10 ns): WD -> 0, WCS low:  the one must hold.
 *   edge 3 (15 ns): WD -> 1, WCS low.
 *   edge 4 (20 ns): WD -> 0, WCS high: write a zero.
 *   edge 5 (25 ns): WD -> 1, WCS low:  the zero must hold (to 35 ns).
-* write_ns: WD's 50 % crossing to WBL within 10 % of its new level, the slower of the two writes.
+* write_ns: WD's 50 % crossing at the latch to WBL within 10 % of its new level, the slower of
+*   the two writes.
 * write_slack_ns: WBL within 10 % of its new level to WCS's falling 50 % crossing, the smaller.
 * hold_ok: 1 when WBL stays within 10 % of the word from WCS's fall until the next write (one) or
 *   the end (zero), through WD's changes with WCS low.
-* Then tcq is stepped from 1.0 to 2.2 ns (WD later against the same WCS): tcq_max_ns is the
-* latest step at which both words are still held after WCS falls.
-.param tcq=0.95n
-.param twd=150p
+* Then WD is made later by wd_late = 0.1 i ns, i = 0..31, against the same WCS: tcq_max_ns is WD's
+* clock-to-out at the latest step at which both words are still held after WCS falls.
+* the sequencer's clock-to-out at this deck's supply and temperature: seq_temp is set from $temp
+* in the control section (alterparam, reset) before any analysis
+.include $ROOT/flow/seq_timing.spice
+.include $ROOT/cells/levels/seq_delays.spice
+.include $ROOT/cells/levels/drives.spice
+.param seq_temp=-999
+.param wd_late=0
+.param tq_wd={seq_d_wd+10p+wd_late}
+.param tq_cr={seq_d_wcsr+10p}
+.param tq_cf={seq_d_wcsf+10p}
+.param th=2.25n
 .param cwire=8f
-.csparam tcq0={tcq}
+.csparam tcq0={seq_d_wd}
 .csparam vddc={vdd}
 
 Vdd VDD 0 {vdd}
-Vwcs WCS 0 PWL(0 0 4.95n 0 5.05n {vdd} 7.2n {vdd} 7.3n 0
-+ 19.95n 0 20.05n {vdd} 22.2n {vdd} 22.3n 0)
-Vwd WD 0 PWL(0 0
-+ {5n+tcq-twd/2} 0 {5n+tcq+twd/2} {vdd}
-+ {10n+tcq-twd/2} {vdd} {10n+tcq+twd/2} 0
-+ {15n+tcq-twd/2} 0 {15n+tcq+twd/2} {vdd}
-+ {20n+tcq-twd/2} {vdd} {20n+tcq+twd/2} 0
-+ {25n+tcq-twd/2} 0 {25n+tcq+twd/2} {vdd})
-
+Vswcs S_WCS 0 pwl(0 0 {5n+tq_cr} 0 {5n+tq_cr+30p} {vdd} {5n+th+tq_cf} {vdd} {5n+th+tq_cf+30p} 0
++ {20n+tq_cr} 0 {20n+tq_cr+30p} {vdd} {20n+th+tq_cf} {vdd} {20n+th+tq_cf+30p} 0)
+Vswd S_WD 0 pwl(0 0
++ {5n+tq_wd} 0 {5n+tq_wd+30p} {vdd}
++ {10n+tq_wd} {vdd} {10n+tq_wd+30p} 0
++ {15n+tq_wd} 0 {15n+tq_wd+30p} {vdd}
++ {20n+tq_wd} {vdd} {20n+tq_wd+30p} 0
++ {25n+tq_wd} 0 {25n+tq_wd+30p} {vdd})
+Xwcs S_WCS VDD WCS VDD 0 wcs_line_d1
+Xwd S_WD WD VDD 0 wd_line_d1
 Xdut WD WCS WBL VDD 0 wbl_latch
 Cw WBL 0 {cwire}
 Xc0 0 WBL 0 VDD 0 gc3t
@@ -57,10 +72,13 @@ Xc17 0 WBL 0 VDD 0 gc3t
 Xc18 0 WBL 0 VDD 0 gc3t
 Xc19 0 WBL 0 VDD 0 gc3t
 
-* defined start: the latch holds a zero
-.ic v(WBL)=0 v(xdut.wblb)={vdd}
+* defined start: the latch holds a zero, as do the other bit-9 columns' latches on WD
+.ic v(WBL)=0 v(xdut.wblb)={vdd} v(xwd.wbl)=0
 
 .control
+* the sequencer's clock-to-out at this temperature (cells/levels/seq_delays.spice)
+alterparam seq_temp = $temp
+reset
 set num_threads=1
 save v(wd) v(wcs) v(wbl)
 tran 5p 35n
@@ -107,19 +125,19 @@ echo "write_ns = $&write_ns"
 echo "write_slack_ns = $&write_slack_ns"
 echo "hold_ok = $&hold_ok"
 
-* step WD later against the same WCS: tcq = 1.0 + 0.1 i ns, i = 0..12, by bisection (a later WD
-* only shortens the hold, so the held steps are the low ones): four trans in place of thirteen;
-* lo is the latest held step found (-1: none), hi the earliest failed (13: none); loop state in
+* step WD later against the same WCS: wd_late = 0.1 i ns, i = 0..31, by bisection (a later WD
+* only shortens the write, so the held steps are the low ones): six trans in place of 32;
+* lo is the latest held step found (-1: none), hi the earliest failed (32: none); loop state in
 * shell variables, as each tran is a new plot
 set lo = -1
-set hi = 13
-repeat 4
+set hi = 32
+repeat 6
   let span = $hi - ($lo)
   if span > 1
     let mid = floor(($hi + ($lo))/2)
-    let tqv = 1e-9 + mid*0.1e-9
+    let late = mid*0.1e-9
     set midi = "$&mid"
-    alterparam tcq = $&tqv
+    alterparam wd_late = $&late
     reset
     tran 5p 35n
     let v90 = 0.9*vddc
@@ -137,7 +155,7 @@ repeat 4
 end
 let tcqmax = 0
 if $lo > -1
-  let tcqmax = 1e-9 + $lo*0.1e-9
+  let tcqmax = tcq0 + $lo*0.1e-9
 end
 let tcq_max_ns = 1e9*tcqmax
 echo "tcq_max_ns = $&tcq_max_ns"

@@ -6,7 +6,8 @@ Each line is the IP's own driver with the load that the macro's line has beyond 
 bench holds drawn (D of them, suffix _dD): the wordlines through wl_driver and the critical
 column's wire RC (wires.wordline_ladder, the other columns' gate load and wire per segment),
 PRE_N and SAE through ctl_buf with the other columns' wire (their precharge and StrongARM are the
-bench's load copies), WCS through wl_driver from the falling-edge word select and CLK, WD
+bench's load copies), WCS through wl_driver from the sequencer's WCS output (SEL; the bench ties
+EN high, as the macro's Xwcs), WD
 through ctl_buf and the macro's WD wire with the other bit-9 columns' data-latch inputs. The 19
 idle rows' wordlines, driven alike, are one copy of 19 (m=19 on the driver's device lines, R / 19
 and C * 19 on the ladder). VREF's wire inside a half is a capacitor of its own.
@@ -64,11 +65,12 @@ def main():
         w(f"Cw VREF VSS {(HALF - d) * cw['VREF']:.4g}")
         w(f".ends vref_wire_d{d}")
         if d:
-            # WCS of the drawn columns' word: wl_driver(WSW, CLK) as the macro's Xwcs
-            w(f"* WCS: wl_driver from the falling-edge word select and CLK; {WORD_COLUMNS - d} other")
+            # WCS of the drawn columns' word: wl_driver as the macro's Xwcs (SEL the sequencer's
+            # WCS output, EN tied high by the bench)
+            w(f"* WCS: wl_driver from the sequencer's WCS output (EN high); {WORD_COLUMNS - d} other")
             w(f"* columns' data-latch enables and {HALF - d} columns' wire")
-            w(f".subckt wcs_line_d{d} WSW CLK Y VDD VSS")
-            w("Xd WSW CLK Y VDD VSS wl_driver")
+            w(f".subckt wcs_line_d{d} SEL EN Y VDD VSS")
+            w("Xd SEL EN Y VDD VSS wl_driver")
             w(f"Cw Y VSS {(WORD_COLUMNS - d) * ld['wcs'] + (HALF - d) * cw['WCS']:.4g}")
             w(f".ends wcs_line_d{d}")
             # WD9: the macro's buffer and wire (cells/levels/macro.py), and the other bit-9
