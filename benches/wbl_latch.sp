@@ -21,7 +21,7 @@ poplar-line wbl_latch bench: data latch write through WCS, hold while WD moves
 * write_slack_ns: WBL within 10 % of its new level to WCS's falling 50 % crossing, the smaller.
 * hold_ok: 1 when WBL stays within 10 % of the word from WCS's fall until the next write (one) or
 *   the end (zero), through WD's changes with WCS low.
-* Then WD is made later by wd_late = 0.1 i ns, i = 0..31, against the same WCS: tcq_max_ns is WD's
+* Then WD is made later by wd_late = 0.2 i ns, i = 0..15, against the same WCS: tcq_max_ns is WD's
 * clock-to-out at the latest step at which both words are still held after WCS falls.
 * the sequencer's clock-to-out at this deck's supply and temperature: seq_temp is set from $temp
 * in the control section (alterparam, reset) before any analysis
@@ -125,17 +125,17 @@ echo "write_ns = $&write_ns"
 echo "write_slack_ns = $&write_slack_ns"
 echo "hold_ok = $&hold_ok"
 
-* step WD later against the same WCS: wd_late = 0.1 i ns, i = 0..31, by bisection (a later WD
-* only shortens the write, so the held steps are the low ones): six trans in place of 32;
-* lo is the latest held step found (-1: none), hi the earliest failed (32: none); loop state in
+* step WD later against the same WCS: wd_late = 0.2 i ns, i = 0..15, by bisection (a later WD
+* only shortens the write, so the held steps are the low ones): four trans in place of 16;
+* lo is the latest held step found (-1: none), hi the earliest failed (16: none); loop state in
 * shell variables, as each tran is a new plot
 set lo = -1
-set hi = 32
-repeat 6
+set hi = 16
+repeat 4
   let span = $hi - ($lo)
   if span > 1
     let mid = floor(($hi + ($lo))/2)
-    let late = mid*0.1e-9
+    let late = mid*0.2e-9
     set midi = "$&mid"
     alterparam wd_late = $&late
     reset
@@ -155,7 +155,7 @@ repeat 6
 end
 let tcqmax = 0
 if $lo > -1
-  let tcqmax = tcq0 + $lo*0.1e-9
+  let tcqmax = tcq0 + $lo*0.2e-9
 end
 let tcq_max_ns = 1e9*tcqmax
 echo "tcq_max_ns = $&tcq_max_ns"
