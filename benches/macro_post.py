@@ -158,7 +158,7 @@ def main():
         cr = crossings(t, wcs, half)
         pulses = [(cr[i][0], cr[i + 1][0]) for i in range(len(cr) - 1) if cr[i][1] and not cr[i + 1][1]]
         for r, f in pulses:
-            k = int(np.argmin(np.abs(edges_a - r))) - 6
+            k = int(np.searchsorted(edges_a, r, side="right")) - 1 - 6  # the edge it follows
             if not 0 <= k < 2 * N:
                 continue
             judged += 1

@@ -29,11 +29,8 @@ TIMING = "flow/seq_timing.spice"
 #   wcsr    WCS rising, latest: the write opens later
 #   wcsf    WCS falling, earliest: the write closes sooner (latch_slack's closing edge)
 #   dout    latest: DOUT is sampled 0.8 period after its edge
-# STAND-IN until flow/seq_timing.spice has the wcs group: WCS rises with the pulses' latest
-# figure and falls with WD's earliest (a flop's clock-to-out through the same clock tree)
 GROUPS = (("wd", "seq_tcq_wd_%s"), ("pulse", "seq_tcq_pulse_%s"), ("sel", "seq_tcq_sel_%s"),
-          ("wcsr", "seq_tcq_pulse_%s"), ("wcsf", "seq_tcq_min_wd_%s"), ("dout", "seq_tcq_dout_%s"))
-STAND_IN = ("wcsr", "wcsf")
+          ("wcsr", "seq_tcq_wcs_rise_%s"), ("wcsf", "seq_tcq_min_wcs_fall_%s"), ("dout", "seq_tcq_dout_%s"))
 
 
 def half(h):
@@ -195,9 +192,7 @@ def delays():
          "*   sel    RSEL, WSEL: latest (a select changes a cycle away from its enable, no race)",
          "*   wcsr   WCS rising: latest (the write opens later)",
          "*   wcsf   WCS falling: earliest (the write closes sooner: latch_slack's closing edge)",
-         "*   dout   DOUT: latest (sampled 0.8 period after its edge)",
-         "* STAND-IN: %s has no wcs group yet: wcsr is the pulses' latest figure and" % TIMING,
-         "* wcsf WD's earliest (flops' clock-to-out through the same clock tree)."]
+         "*   dout   DOUT: latest (sampled 0.8 period after its edge)"]
     o.append("* corners: " + "; ".join("%d %s %g V %g C" % (i + 1, "/".join(n), v, t)
                                       for i, ((v, t), n) in enumerate(keys)))
     cond = ["abs(seq_temp+999)<0.5 ? -1"]
