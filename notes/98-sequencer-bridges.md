@@ -40,18 +40,30 @@ had closed.
   drives WD and WCS through drives.spice's lines (ctl_buf and wire, wl_driver), no longer an
   ideal WCS on the latch; its WD step runs 0..3 ns later in 0.2 ns steps (four trans).
 
-## STAND-IN
+## Two rounds
 
-flow/seq_timing.spice has no WCS group yet: seq_delays.spice takes WCS's rise at the pulses'
-latest figure and its fall at WD's earliest. Both are marked in the generator and its output.
+Round 1 ran on main's flow/seq_timing.spice (no WCS group) with a marked stand-in for WCS (its
+rise at the pulses' latest figure, its fall at WD's earliest). Round 2 merged helperA's flow,
+whose seq_timing.spice has the WCS group (wcs_rise from CLK's rise, wcs_fall from its fall) and
+moves the other groups too (WD 2.063, pulses 2.449, selects 3.093 ns at ss), and dropped the
+stand-in.
+
+Round 1's macro run at ss voided: "80 critical-column latch pulses judged, 0 changed WBL".
+Cause: benches/macro_post.py matched each WCS pulse to the nearest clock edge; the stand-in's
+WCS rose 2.35 ns after its edge, about 2.5 ns with its wl_driver, half a period, so pulses went
+to the next edge, into another word's cycle, and none was judged a write. Fix: each pulse goes
+to the edge it follows (np.searchsorted); tests/macro_post_test.py passes (0 misses over 3
+cases). Reread from the same waveform with the fix, figures below.
 
 ## Figures
 
 `signoff sim signoff/poplar-line.toml BENCH --corner C`, one bench at a time beside one other.
+Main: README.md's tight table ("as run", 55b89ab) for the macro; main at 9fced7d exported to
+/tmp and run alike for wbl_latch and margin.
 
-wbl_latch (main at 9fced7d exported to /tmp and run alike):
+wbl_latch, round 1:
 
-| corner | figure | main | here |
+| corner | figure | main | round 1 |
 |---|---|---|---|
 | tt | write_ns | 0.310 | 0.522 |
 | tt | write_slack_ns | 0.990 | 1.864 |
@@ -60,12 +72,67 @@ wbl_latch (main at 9fced7d exported to /tmp and run alike):
 | ss | write_slack_ns | 0.859 | 1.541 |
 | ss | tcq_max_ns | 2.0 | 4.18 |
 
-At ss WD reaches the latch at 7.170 ns, WCS 0.394 ns later (7.564: the stand-in rises with the
-pulses, 0.35 ns after WD, and through its wl_driver), and WBL its 90 % at 8.039, 0.475 ns after
-WCS (main: 0.44 ns after WD, with WCS ideal and open). Most of write_ns's rise is the wait for
-WCS.
+Round 1 at ss: WD reaches the latch at 7.170 ns, WCS 0.394 ns later (7.564: the stand-in rose
+with the pulses, 0.35 ns after WD, then its wl_driver), and WBL its 90 % at 8.039, 0.475 ns
+after WCS (main: 0.44 ns after WD, with WCS ideal and already open). Most of write_ns's rise was
+the wait for WCS.
 
-margin at tt (main exported alike): margin_mv 520.5 / 520.5, code 0 / 0, hold0 349.0 / 349.0,
-hold1 1165.0 / 1165.0, vref_err_mv 13.37 / 13.28; the edges equal.
+margin at tt, round 1 against main: margin_mv 520.5 / 520.5, code 0 / 0, hold0 349.0 / 349.0,
+hold1 1165.0 / 1165.0, vref_err_mv 13.28 / 13.37; the edges equal.
 
-MACRO_FIGURES
+macro:
+
+| figure | main tt | round 1 tt | main ss | round 1 ss |
+|---|---|---|---|---|
+| bit_errors | 0 | 0 | 0 | 0 |
+| latch_write_ns | 0.318 | 0.530 | 0.531 | 0.923 |
+| latch_slack_ns | 1.031 | 1.752 | 0.894 | 1.377 |
+| rd_setup_ns | 3.431 | 3.230 | 3.140 | 1.762 |
+| vref_err_mv | 4.61 | 4.61 | 3.79 | 3.79 |
+| rwl_rise_ps | 137.5 | 135.0 | 197.0 | 182.9 |
+| sae_rise_ps | 656.2 | 650.6 | 899.4 | 901.9 |
+| sae_after_rwl_ps | 5332.3 | 5336.4 | 5489.5 | 5490.0 |
+| pre_after_rwl_ps | 13.6 | 14.3 | 16.9 | 18.1 |
+| wwl_fall_ps | 210.7 | 210.3 | 258.9 | 255.4 |
+| CPU-minutes | 20.7 | 29.2 | 20.5 | 25.5 |
+
+rd_setup falls by the pulses' later clock-to-out (RCS 2.34 against 0.95 ns at ss). Round 1 at
+tt took 129,397 iterations and 35,662 time points against main's 129,549 and 33,286, with 1,312
+s of device load against 981: the iterations equal, the time is the machine (five to seven other
+simulations beside it).
+
+Round 2 (helperA's flow, no stand-in; WCS rises before WD arrives at every corner: 1.615
+against 2.063 ns at ss, so the write waits for WD, as in main):
+
+| figure | main tt | round 2 tt | main ss | round 2 ss |
+|---|---|---|---|---|
+| bit_errors | 0 | 0 | 0 | 0 |
+| latch_write_ns | 0.318 | 0.335 | 0.531 | 0.513 |
+| latch_slack_ns | 1.031 | 1.741 | 0.894 | 1.184 |
+| rd_setup_ns | 3.431 | 3.253 | 3.140 | 1.643 |
+| vref_err_mv | 4.61 | 4.62 | 3.79 | 3.78 |
+| rwl_rise_ps | 137.5 | 134.7 | 197.0 | 198.0 |
+| sae_rise_ps | 656.2 | 649.7 | 899.4 | 898.2 |
+| sae_after_rwl_ps | 5332.3 | 5334.6 | 5489.5 | 5491.9 |
+| pre_after_rwl_ps | 13.6 | 14.7 | 16.9 | 16.3 |
+| wwl_fall_ps | 210.7 | 215.5 | 258.9 | 256.9 |
+| CPU-minutes | 20.7 | 30.5 | 20.5 | 30.4 |
+
+Both round 2 runs side by side, 1.38 GB each, with other simulations of the machine beside them.
+latch_slack rises: WCS now closes 1.316 ns after the falling edge at ss (0.664 at tt), where
+the port CLK's fall closed it. rd_setup falls by RCS's later clock-to-out (2.449 against
+0.95 ns at ss) and keeps 0.643 ns over its 1 ns.
+
+wbl_latch, round 2: tt write_ns 0.311, write_slack_ns 1.797, hold_ok 1, tcq_max_ns 2.758; ss
+0.455, 1.265, 1, 3.463. startup at tt: vref_err_mv 0.910, early_wwl 0, first_writes 2.
+
+## Open
+
+- The stretch configuration's retention_4us row sets 85 C at every corner: at tt that is
+  1.80 V, 85 C, where flow/seq_timing.spice has no figure, and the run voids (checked with
+  wbl_latch at tt, `--at temp=85`). ss and fs at 85 C take sf's figures (the ss Liberty at
+  100 C and 1.60 V). A tt figure at 85 C needs the flow (flow.py's CORNER_LIB).
+- The pulses' spread (max less min, 0.77 ns at ss in round 2) would move SAE against RWL if
+  their flops differ by that much; the flow gives group figures, not each port's.
+- model/edges.sp and model/col_write.sp, and benches/load_eq_col.sp, keep their own 0.95 ns
+  (0.96 ns) clock-to-out.
