@@ -125,6 +125,8 @@ the port CLK's fall closed it. rd_setup falls by RCS's later clock-to-out (2.449
 
 wbl_latch, round 2: tt write_ns 0.311, write_slack_ns 1.797, hold_ok 1, tcq_max_ns 2.758; ss
 0.455, 1.265, 1, 3.463. startup at tt: vref_err_mv 0.910, early_wwl 0, first_writes 2.
+margin at tt, round 2: margin_mv 520.2, code 0, hold0 349.0, hold1 1165.0, vref_err_mv 13.71,
+sae_after_rwl_ps 5276.2, decisions_ok 1.
 
 ## Open
 
