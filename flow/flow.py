@@ -41,9 +41,11 @@ FLOW_CORNERS = {"slow": ("ss_n40C_1v60", "max"), "fast": ("ff_n40C_1v95", "min")
 #   fs 1.62 V -20 C   ss_n40C_1v60  no skewed Liberty: ss at fs's supply and temperature,
 #                                   its slow NMOS, a slow PMOS too (an upper bound)
 #   sf 1.62 V 85 C    ss_100C_1v60  ss at sf's supply and temperature, its slow PMOS (upper bound)
+#   tt_85C 1.80 V 85 C  tt_100C_1v80  the stretch row retention_4us at tt (its own 85 C)
 # RC as the corner's res/cap: high is the max rules, low the min, tt the nominal
 CORNER_LIB = {"tt": ("tt_025C_1v80", "nom"), "ss": ("ss_n40C_1v60", "max"), "ff": ("ff_100C_1v95", "min"),
-              "fs": ("ss_n40C_1v60", "max"), "sf": ("ss_100C_1v60", "min")}
+              "fs": ("ss_n40C_1v60", "max"), "sf": ("ss_100C_1v60", "min"),
+              "tt_85C": ("tt_100C_1v80", "nom")}
 
 # outputs grouped as the macro's bridges see them
 GROUPS = (("wd", r"wd\["), ("pulse", r"(pre_n|ren|sae|wen)_[eo]$|rcs_[eo]\["), ("sel", r"[rw]sel_[eo]\["),

@@ -142,14 +142,25 @@ HDR10 = """
 
 
 def corners():
-    """{(vdd, temp): [corner names]} over the locked limits files."""
-    out = {}
+    """{(vdd, temp): [corner names]} over the locked limits files; a row's own temperature
+    (at = {temp = T}) at a corner's supply where no corner lies is CORNER_TC (flow.py's
+    CORNER_LIB names it so, e.g. tt_85C for the stretch row retention_4us)."""
+    out, rows = {}, []
     for path in LIMITS:
         with open(os.path.join(ROOT, path), "rb") as f:
-            for c in tomllib.load(f)["corner"]:
-                names = out.setdefault((float(c["vdd"]), float(c["temp"])), [])
-                if c["name"] not in names:
-                    names.append(c["name"])
+            d = tomllib.load(f)
+        rows += d.get("spec", [])
+        for c in d["corner"]:
+            names = out.setdefault((float(c["vdd"]), float(c["temp"])), [])
+            if c["name"] not in names:
+                names.append(c["name"])
+    for r in rows:
+        if "temp" not in r.get("at", {}):
+            continue
+        t = float(r["at"]["temp"])
+        for (v, _), names in list(out.items()):
+            if (v, t) not in out:
+                out[(v, t)] = ["%s_%gC" % (names[0], t)]
     return out
 
 
