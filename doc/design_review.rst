@@ -87,8 +87,12 @@ whose run misses its budget says so and stands in ``signoff/pending``.
    * - case 3 (second review)
      - the sequencer ran without clock-to-out
      - high
-     - every sequencer output 0.95 ns after its edge; WCS made from CLK in transistors
-     - macro rows ``latch_write`` (<= 1.2 ns) and ``rd_setup`` (>= 1 ns), every corner
+     - every sequencer output at its group's clock-to-out from the routed flow at the deck's
+       corner (``flow/seq_timing.spice``, ``cells/levels/seq_delays.spice``, note 98); WCS from
+       the sequencer's own gated outputs behind its clock tree (note 97)
+     - macro rows ``latch_write`` (<= 1.2 ns), ``latch_slack`` (>= 0) and ``rd_setup`` (>= 1 ns),
+       every corner (helper runs before the CI: ss 0.513 ns, 1.184 ns, 1.643 ns; tt 0.335,
+       1.741, 3.253 ns); the flow bench's WD against WCS's fall +0.818 ns at slow
    * - R10
      - the benches carried 8 of 40 StrongARMs a half on VREF and SAE (m= reaches only some
        kit devices, note 02)
