@@ -87,7 +87,31 @@ mismatch`, 20 fixed seeds at tt, each sample trimming itself: every sample read 
 (doc/mismatch.md, generated, names its run). Planted faults (`[[fault]]`, patches applied to a
 copy): a data-latch keeper as strong as its driver (fails wbl_latch_write), a write wordline
 before the first collected row (fails sequencer_reset), a dead StrongARM tail (fails weak_cell,
-review R12, note 44) and, in signoff/column.toml, a via left out of RBL (fails LVS).
+review R12, note 44), the follower's mirror as pfet_01v8 (fails tap_err, review R22) and, in
+signoff/column.toml, a via left out of RBL (fails LVS).
+
+The read model and the trim. `model/read_model.py` is the read written as its equations (cell
+current from the stored level, the storage node's droop through the write device with WBL
+opposite, the 19 unread cells' leakage, the StrongARM's pull, VREF through the ladder and the
+follower, the offset's sigma, the bit-error probability over the cells' mismatch); its
+parameters are measured by small decks at the bench's own corner (`model/params.py`), never
+copied from a run. The model bench prints its margin against the transistors' on the drawn
+column at the same code and hold (row model_margin). The production trim procedure
+(`model/trim.py`) runs in the margin and weak_cell benches: march C- and checkerboard over the 40
+rows and four words, the worst-of-1,600 cell's window over the supply and temperature range at
+one line and at 4 us of hold, less three offset sigmas and the VREF error, and the code nearest
+the centre; the ladder keeps its range (review R26). The trim_edge bench reads the worst cell of
+the drawn column one code outside and one inside the window's edge where it lies inside the
+ladder (fs): it misreads at both, the model 76 mV optimistic on that cell (note 100, pending
+trim_edge). The datasheet (`doc/datasheet.md`) tabulates the codes.
+
+The sequencer's flow. `flow/` takes `rtl/seq.sv` through the stock OpenROAD flow (ORFS,
+sky130hd) at the slow and fast corners with a 5 % derate; the constraints are the macro's port
+budgets from the schedule, with WD checked against the falling edge of WCS, which the sequencer
+makes itself behind its clock tree (note 97). Each macro corner's clock-to-out per output group
+is written to `flow/seq_timing.spice` and read by the bridges of every deck that holds the
+sequencer or its outputs (`cells/levels/seq_delays.spice`, note 98). The power bench runs the
+flow again in its own folder for sequencer_mw at typical.
 
 The column: 3.84 um x 81.48 um = 312.9 um2 (budget 320 um2), DRC clean in the kit's KLayout deck
 and in Magic, LVS matched (105 devices, 52 ports; column_x3 315 devices), extracted RBL wire
