@@ -2,11 +2,10 @@
 """weak_cell bench (command): the margin bench's read with the worst cell of the macro's 1600.
 
 The margin bench reads nominal cells. This bench asks whether a cell at the tail of the kit's
-threshold mismatch still reads correctly at the code that the production trim picks:
-  1. The code, exactly as benches/margin.py picks it (benches/trim_model_pick.py, review R26): the
-     procedure (model/trim.py) on the read model measured at this corner's process
-     (model/params.py GRID, on the drawn column's extraction), the code nearest the centre of the
-     worst-of-1,600 cell's window over the supply and temperature range.
+threshold mismatch still reads correctly at the code that the test picks on nominal cells:
+  1. The code, exactly as benches/margin.py picks it: at the test condition (this corner's process
+     at 1.80 V and 25 C), nominal cells, the centre of the window of codes whose VREF lies between
+     the RBL of a stored one and of a stored zero after one line of hold.
   2. At the corner's own supply and temperature, at that code, through the follower with all 80
      StrongARMs on VREF (benches/retention.sp, one line of hold, WBL opposite):
      - a stored one read from a WEAK cell (row 0 only is benches/gc3t_weak.spice): MS and MR each
@@ -32,9 +31,9 @@ the sigmas and shifts, both MW directions' raw margins, the raw zero margin, the
 two kept reads' hold figures (as margin.py's hold0_mv, hold1_mv), the charge drawn from VREF and
 SAE in the weak one's read, and decisions_ok (the nominal latch's own decisions in the two kept
 reads; weak_ok needs it too).
-The code is picked by benches/trim_model_pick.py, as in benches/margin.py, and the reads are
-margin.py's deck (benches/retention.sp: the other 79 read paths as load copies, the IP's own
-drivers, reviews R10, R24, R25) on the schematic column renamed column_weak (weak_column). rbl_weak_one_v and rbl_zero_v (RBL at SAE's start, V) are for the trim (R26).
+The code is picked by benches/trim_pick.py, as in benches/margin.py, and the reads are margin.py's
+deck (benches/retention.sp: the other 79 read paths as load copies, the IP's own drivers, reviews
+R10, R24, R25). rbl_weak_one_v and rbl_zero_v (RBL at SAE's start, V) are for the trim (R26).
 Runs ngspice itself on $SIGNOFF_HEADER and $SIGNOFF_NETLIST in $SIGNOFF_DIR (benches/ngrun.py); exits 1 when a simulation fails, a measure is missing or the fixture's sizes differ
 from cells/gc3t.spice.
 
@@ -67,15 +66,11 @@ import re
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "model"))
 import margin  # noqa: E402  (benches/margin.py: deck_body, read, same_die)
 import ngrun  # noqa: E402
-import params  # noqa: E402  (model/params.py, which imports this file's sigma_vt_mv)
-import read_model  # noqa: E402
-import trim_model_pick  # noqa: E402
-import trim_pick  # noqa: E402  (MID)
+import trim_pick  # noqa: E402
 
-ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))  # own path: model/params.py imports this file
 N_CELLS = 1600                 # 2 halves x 20 rows x 40 columns
 Z_WORST = 3.227                # Phi^-1(1 - 1/1600) = 3.2272
 A_VT_MV_UM = 3.356             # sw_mm_vth0_sky130_fd_pr__nfet_01v8 (models_global.spice), mV um
@@ -123,12 +118,11 @@ def fixture():
     return open(path).read(), sig, shift
 
 
-def weak_column(cells):
-    """cells/levels/column.spice as column_weak, the rows in `cells` (row -> (dvw, dvs, dvr) in V)
-    made gc3t_weak with those gate shifts, its cells named Xk (the sign-off netlist may hold the
-    drawn column's extraction as `column`, for the code pick; its storage nodes are named apart)."""
-    with open(os.path.join(ROOT, "cells", "levels", "column.spice")) as f:
-        text = f.read()
+def read_cells(bit, code, cells, fix_text, tag):
+    """benches/retention.sp as margin.read builds it (one line of hold, the code, the bit), at the
+    corner's supply and temperature, with the rows in `cells` (row -> (dvw, dvs, dvr) in V) made
+    gc3t_weak with those gate shifts."""
+    title, body = margin.deck_body(bit, code)
     done = []
 
     def swap(m):
@@ -138,33 +132,15 @@ def weak_column(cells):
         done.append(row)
         return "%s gc3t_weak dvw=%.4f dvs=%.4f dvr=%.4f" % ((m.group(1),) + tuple(cells[row]))
 
-    text = re.sub(r"^(Xc(\d+)\s+\S+\s+\S+\s+\S+\s+\S+\s+\S+)\s+gc3t\s*$", swap, text, flags=re.M)
+    body = re.sub(r"^(Xc(\d+)\s+\S+\s+\S+\s+\S+\s+\S+\s+\S+)\s+gc3t\s*$", swap, body, flags=re.M)
     if sorted(done) != sorted(cells):
         fail("column: cell rows %s not found as gc3t instances" % sorted(set(cells) - set(done)))
-    text, n = re.subn(r"(?m)^Xc(\d+) ", r"Xk\1 ", text)
-    if n != 20:
-        fail("cells/levels/column.spice: %d cell instances Xc0..Xc19, expected 20" % n)
     # the weak cells need the schematic column; it gets the drawn column's wire from its
     # extraction (signoff extract signoff/column.toml column: RBL 8.71 fF, WBL 10.55 fF)
-    text, n = re.subn(r"(?m)^\.ends column\s*$", "Crbl_wire RBL VSS 8.71f\nCwbl_wire WBL VSS 10.55f\n.ends column_weak", text)
-    text, m = re.subn(r"(?m)^\.subckt column ", ".subckt column_weak ", text)
-    if n != 1 or m != 1:
-        fail("cells/levels/column.spice: no single .subckt column and .ends column")
-    return text
-
-
-def read_cells(bit, code, cells, fix_text, tag):
-    """benches/retention.sp as margin.read builds it (one line of hold, the code, the bit), at the
-    corner's supply and temperature, on weak_column(cells)."""
-    title, body = margin.deck_body(bit, code)
-    body, n = re.subn(r"(?m)^(\+ VDD 0) column\s*$", r"\1 column_weak", body)
+    body, n = re.subn(r"(?m)^\.ends column\s*$", "Crbl_wire RBL VSS 8.71f\nCwbl_wire WBL VSS 10.55f\n.ends column", body)
     if n != 1:
-        fail("benches/retention.sp: no single column instance ending '+ VDD 0 column'")
-    body, n = re.subn(r"\bxcol\.xc0\.sn\b", "xcol.xk0.sn", body)
-    if n < 1:
-        fail("benches/retention.sp: no probe of xcol.xc0.sn")
-    deck = title + "\n" + ngrun.header() + ngrun.fixtures(margin.FIXTURES) + fix_text + "\n" + \
-        weak_column(cells) + "\n" + body + "\n"
+        fail("column: no single .ends column to add the extracted wire to")
+    deck = title + "\n" + ngrun.header() + ngrun.fixtures(margin.FIXTURES) + fix_text + "\n" + body + "\n"
     v = ngrun.run("weak_cell", deck, "weak%d_%s" % (bit, tag))
     for k in margin.READ_KEYS:
         if k not in v:
@@ -174,14 +150,8 @@ def read_cells(bit, code, cells, fix_text, tag):
 
 def main():
     fix_text, sig, shift = fixture()
-    # 1. the code: the production procedure on the read model at this corner's process, as
-    #    benches/margin.py picks it (benches/trim_model_pick.py)
-    p = params.measure(list(params.GRID), trim_pick.MID, os.environ.get("SIGNOFF_CORNER", ""))
-    try:
-        model = read_model.ReadModel(p)
-    except ValueError as e:
-        fail("read model refused its measured parameters: %s" % e)
-    code, lo, hi, _, _ = trim_model_pick.pick(margin.read, margin.same_die, fail, model)
+    # 1. the code, at the test condition, nominal cells: as benches/margin.py picks it
+    code, lo, hi, _, _ = trim_pick.pick(margin.read, margin.same_die, fail)
     # 2. at the corner: a weak one (row 0), both MW directions; a zero among leaky cells
     ones = {}
     for mw_dir in (1, -1):

@@ -238,8 +238,9 @@ whose run misses its budget says so and stands in ``signoff/pending``.
      - the trim's window must be the worst cell's over the operating range
      - high
      - the procedure's window is the worst-of-1,600 cell's over the operating range at one line
-       and at 4 us, less 3 offset sigmas and the VREF error; weak_cell reads at its code
-     - ``weak_cell`` at the procedure's code (helper runs on 57a32c1's tree): fs code 29, weak_ok 1,
+       and at 4 us, less 3 offset sigmas and the VREF error; the margin bench reads at its code
+     - ``weak_cell`` at the procedure's code (helper runs on 57a32c1's tree; CI reads it at the
+       nominal window's code, pending ``weak_cell_trim_code``): fs code 29, weak_ok 1,
        weak margin1 337.6 / margin0 101.4 mV; ss code 19, weak_ok 1, 548.2 / 214.9 mV;
        ``trim_edge`` at fs: pending (R15)
    * - R27

@@ -17,6 +17,9 @@ import re
 import tomllib
 
 ROOT = os.path.normpath(os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", ".."))
+# d_cosim's own delay: at 1 ps an input event fell inside the last output's picosecond at sf
+# ("time reversal in Icarus Shim VPI", startup bench); below every group's figure (0.46 ns at ff)
+COSIM_PS = 400
 LIMITS = ("signoff/poplar-line.limits.toml", "signoff/stretch.limits.toml")
 TIMING = "flow/seq_timing.spice"
 
@@ -74,15 +77,15 @@ def cosim(name, pre, bits, out_undef):
     ports = (["CLK", "RST_N"] + ["DIN%d" % b for b in bits] + ["RD%d" % b for b in bits]
              + ["WD%d" % b for b in bits] + ["DOUT%d" % b for b in bits] + half("E") + half("O") + ["VDD", "VSS"])
     lines = wrap(".subckt %s " % name, ports)
-    # the co-simulation's own delay is 1 ps; the group's delay element adds the rest
-    lines.append('.model %s_vl d_cosim simulation="ivlng" sim_args=["./seq"] delay=1p' % pre)
+    # the co-simulation's own delay COSIM_PS; the group's delay element adds the rest
+    lines.append('.model %s_vl d_cosim simulation="ivlng" sim_args=["./seq"] delay=%dp' % (pre, COSIM_PS))
     lines.append(".model %s_adc adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p)" % pre)
     lines.append(".model %s_dac dac_bridge(out_low=0 out_high={vdd} out_undef=%s t_rise=30p t_fall=30p"
                  " input_load=1e-15)" % (pre, out_undef))
     for g, rise, fall in (("wd", "wd", "wd"), ("pulse", "pulse", "pulse"), ("sel", "sel", "sel"),
                           ("wcs", "wcsr", "wcsf"), ("dout", "dout", "dout")):
-        lines.append(".model %s_%s d_buffer(rise_delay={seq_d_%s-1p} fall_delay={seq_d_%s-1p} input_load=1e-15"
-                     " inertial_delay=false)" % (pre, g, rise, fall))
+        lines.append(".model %s_%s d_buffer(rise_delay={seq_d_%s-%dp} fall_delay={seq_d_%s-%dp} input_load=1e-15"
+                     " inertial_delay=false)" % (pre, g, rise, COSIM_PS, fall, COSIM_PS))
     ain = ["CLK", "RST_N"] + ["DIN%d" % b for b in bits] + ["RD%d" % b for b in bits]
     lines += wrap("aadc [", ain, 12)
     lines[-1] += "]"
@@ -104,7 +107,7 @@ def cosim(name, pre, bits, out_undef):
     seq[-1] += "] %s_vl" % pre
     lines += seq
     outp = ["WD%d" % b for b in bits] + ["DOUT%d" % b for b in bits] + half("E") + half("O")
-    lines.append("* each output's delay: its group's clock-to-out less the co-simulation's 1 ps")
+    lines.append("* each output's delay: its group's clock-to-out less the co-simulation's %d ps" % COSIM_PS)
     for p in outp:
         lines.append("ad_%s c_%s d_%s %s_%s" % (p.lower(), p.lower(), p.lower(), pre, group(p)))
     for i in range(0, len(outp), 10):
@@ -120,7 +123,7 @@ HDR = """* seq_cosim: the SystemVerilog sequencer (rtl/seq.sv) in ngspice throug
 * Inputs pass adc_bridges with 10 ps of delay (traps.md: the XSPICE default of 1 ns is fiction).
 * Each output leaves its clock edge after its group's clock-to-out at the deck's corner
 * (cells/levels/seq_delays.spice, which the deck includes after flow/seq_timing.spice): d_cosim's
-* 1 ps and a transport delay element (d_buffer, inertial_delay=false: no pulse is swallowed),
+* 400 ps and a transport delay element (d_buffer, inertial_delay=false: no pulse is swallowed),
 * then a dac_bridge with 30 ps edges. Groups: WD; the pulses PRE_N, REN, SAE, WEN, RCS; the
 * selects RSEL, WSEL; WCS (its own rise and fall); DOUT.
 * Only bit 9 of the data path is brought out: the macro bench has bit 9's columns as transistors;
@@ -184,6 +187,9 @@ def delays():
                 if fmt % n not in tv:
                     raise SystemExit("seq_cosim.py: %s has no %s" % (TIMING, fmt % n))
                 figs.add(tv[fmt % n])
+                if tv[fmt % n] * 1e3 <= COSIM_PS:
+                    raise SystemExit("seq_cosim.py: %s is %g ns, not above d_cosim's %d ps"
+                                     % (fmt % n, tv[fmt % n], COSIM_PS))
             if len(figs) != 1:
                 raise SystemExit("seq_cosim.py: corners %s share %g V %g C but not their %s clock-to-out"
                                  % (" ".join(names), vdd, temp, g))
