@@ -220,8 +220,9 @@ whose run misses its budget says so and stands in ``signoff/pending``.
        nine-times-wide copy misses by 16.2 % at ss (note 80). Macro alone at tt 38.9 -> 15.4
        CPU-minutes on an earlier machine, 1,845 device lines (was 2,917), every figure equal but
        ff's vref_err (0.04 mV) and latch_slack (12 ps); the deck as it stands 22.4 CPU-minutes on
-       the machine of the CI runs. Clean-clone CI: README, "CI's cost", with the per-bench table;
-       power and the short benches over their parts' allowances (pending ``ci_cost_parts``)
+       the machine of the CI runs. Clean-clone CI: README, "CI's cost", with the per-bench table:
+       194.1 CPU-minutes at db1329b, 234.1 at 8d2d25e with the model, the trim, the flow and the
+       routed bridges, over the 200 (pending ``ci_time``)
    * - R25
      - the binding read margin was judged on ideal wordline, precharge and SAE edges
      - high

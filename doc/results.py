@@ -30,7 +30,7 @@ COLUMN = {
     "margin": "column extracted",
     "retention": "column extracted",
     "neighbour": "column_x3 extracted",
-    "weak_cell": "schematic column with the extracted wire totals; the code picked on the column extracted",
+    "weak_cell": "schematic column with the extracted wire totals",
     "trim_edge": "column extracted, its row 0 shifted in a copy of the netlist",
 }
 
