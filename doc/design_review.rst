@@ -111,7 +111,9 @@ whose run misses its budget says so and stands in ``signoff/pending``.
        pull after the decision halves (note 52); precharge 2.52 ns at ss of 24 ns
      - margin bench prints hold0_mv and hold1_mv, rows ``hold0`` and ``hold1`` (> 0.1 mV):
        hold0 was -37.7 mV at tt without XC1 (80 loads); with it 125.5..144.5 mV at the five
-       corners (sf, fs on the extraction), hold1 above 890 mV
+       corners (sf, fs on the extraction), hold1 above 890 mV, at code 16. At the trim
+       procedure's codes (CI of 8d2d25e) hold0 is 9.4 mV at fs (code 29, VREF near its top) and
+       up to 368.9 elsewhere: met, but the zero's race margin at fs is small
    * - R12
      - a dead sense latch passed every read of a zero
      - high
