@@ -182,7 +182,7 @@ difference is the machine, which the first two were not rerun on:
 | before: every StrongARM and wordline finger its own device (faa9c6d) | 38.9 | about 38.9 | 2.2 GB | 2,917 | 2026-12-23, the same earlier machine, nothing else running |
 | after: load copies (m=9) and merged fingers (m=2) (note 80) | 15.4 | 15.4 | 1.37 GB | 1,845 | 2026-12-24, an earlier machine of this kind (8 cores at 2.0 GHz), other benches beside it |
 | before the routed bridges (also the precharge copies and the heavier RWL estimate, note 92) | 22.4 | 22.4 | 1.37 GB | 1,853 | 2026-12-24, build/alone_tt, on this session's machine (AMD EPYC, 8 cores at 2.45 GHz), nothing else running |
-| as the tree holds it: the routed per-group bridges and WCS from the sequencer (note 98) | 28.8 | 28.8 | 1.38 GB | 1,853 | 2026-12-25, build/alone_tt2 on eea77f0 (`signoff sim ... macro --corner tt --out build/alone_tt2`), the same machine, nothing else running: 138,637 transient iterations and 37,694 time points against 129,225 and 33,324 before |
+| as the tree holds it: the routed per-group bridges and WCS from the sequencer (note 98) | 28.8 | 28.8 | 1.38 GB | not recounted | 2026-12-25, build/alone_tt2 on eea77f0 (`signoff sim ... macro --corner tt --out build/alone_tt2`), the same machine, nothing else running: 138,637 transient iterations and 37,694 time points against 129,225 and 33,324 before |
 
 The clean-clone `.ci/run` of commit 8d2d25e (2026-12-24, empty HOME, nothing else running, this
 session's 8 cores, JOBS 7) took **36.1 min and 235.6 CPU-minutes** (its own CI CPU line; bash
