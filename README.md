@@ -185,10 +185,10 @@ difference is the machine, which the first two were not rerun on:
 | as the tree holds it: the routed per-group bridges and WCS from the sequencer (note 98) | 28.8 | 28.8 | 1.38 GB | not recounted | 2026-12-25, build/alone_tt2 on eea77f0 (`signoff sim ... macro --corner tt --out build/alone_tt2`), the same machine, nothing else running: 138,637 transient iterations and 37,694 time points against 129,225 and 33,324 before |
 
 The clean-clone `.ci/run` of commit 8d2d25e (2026-12-24, empty HOME, nothing else running, this
-session's 8 cores, JOBS 7) took **36.1 min and 235.6 CPU-minutes** (its own CI CPU line; bash
+session's 8 cores, JOBS 7) took **36.1 min and 236 CPU-minutes** (235.6, its own CI CPU line; bash
 `time`: 233.1 user, 2.5 system) and ended green: poplar-line `SIGNOFF OPEN` (spec 33 of 34, the
-one open row trim_edge in `signoff/pending`; faults 4 of 4) and column `SIGNOFF PASS`. That is
-over the 200 CPU-minutes (pending `ci_time`): against db1329b's 194.1 (32.8 min) it adds the
+one open row trim_edge in `signoff/pending`; faults 4 of 4) and column `SIGNOFF PASS`. Its
+236 CPU-minutes are over the 200 CPU-minutes of R24 (pending `ci_time`): against db1329b's 194.1 (32.8 min) it adds the
 read model and the trim procedure (the margin bench and the column configuration's margin,
 about 10.9 CPU-minutes each against 3.3; the model bench 4.8; trim_edge 2.0), the flow (2.5, and
 again inside the power bench) and a macro bench at 28.6 CPU-minutes a corner against 24.5 with
