@@ -36,9 +36,11 @@ both halves precharge. The first rising edge that samples RST_N high is edge 156
 previous line; four pre-roll cycles follow, and the pixel you give at the fourth edge after it is
 pixel 0 of the first line. No half writes until it has collected a real row, so what the array
 held is never overwritten with an empty latch; the first 160 outputs are whatever the array held.
-The startup bench holds RST_N low for 20 us from the start of VDD's ramp and judges VREF within
-5 mV of its tap at the first sense after the release (row startup_vref, every corner); at tt VREF
-was last more than 5 mV off at 13.8 us. Hold RST_N low for 20 us after VDD starts.
+The startup bench ramps VDD in 100 ns, holds RST_N low for 20 us from the start of VDD's ramp
+and judges VREF within 5 mV of its tap at the first sense after the release (row startup_vref,
+every corner); at tt VREF was last more than 5 mV off at 13.8 us. Counted from the start of a
+10 us ramp, 20 us are too short at 1.98 V: startup_vref fails there. Hold RST_N low for at least
+20 us after VDD has reached its final level.
 
 ## The read-write slot
 
