@@ -8,9 +8,10 @@ poplar-line startup bench: power-up with RST_N low, VREF settling, no early writ
 * the next edge, nrel + 1 periods, is edge 156, the first to sample it high ("Function and ports",
 * start-up).
 * Reference: the sense_ref level (ref_ladder, ref_ota, ref_decap) at the fixed code 16 (T4 high,
-* T3..T0 low, the pins following VDD as full-swing CMOS levels), the code that the margin bench
-* finds at tt; cvref stands for the 80 StrongARM inputs and the VREF wiring (0.4 pF, an estimate
-* beside the 12 pF decap: ref_ac's VREF wiring is 80 fF, an input a few fF).
+* T3..T0 low, the pins following VDD as full-swing CMOS levels), the macro bench's static code,
+* not the procedure's code for the corner (signoff/pending, macro_trim_code); cvref stands for
+* the 80 StrongARM inputs and the VREF wiring (0.4 pF, an estimate beside the 12 pF decap:
+* ref_ac's VREF wiring is 80 fF, an input a few fF).
 * vref_err_mv = |VREF - TAP| at the first SAE rise after the release (half E's read of row 0 in the
 * pre-roll, edge 157 + SAE's clock-to-out): TAP is the ladder's tap of the code, VREF's value.
 * vref_settle_us: the last time |VREF - TAP| crossed 5 mV.
