@@ -224,7 +224,8 @@ whose run misses its budget says so and stands in ``signoff/pending``.
        ff's vref_err (0.04 mV) and latch_slack (12 ps); the deck as it stands 22.4 CPU-minutes on
        the machine of the CI runs. Clean-clone CI: README, "CI's cost", with the per-bench table:
        194.1 CPU-minutes at db1329b, 234.1 at 8d2d25e with the model, the trim, the flow and the
-       routed bridges, over the 200 (pending ``ci_time``)
+       routed bridges, over the 200, and 165.8 for the same code at 8093423 on a faster run
+       (pending ``ci_time``)
    * - R25
      - the binding read margin was judged on ideal wordline, precharge and SAE edges
      - high
